@@ -1,0 +1,32 @@
+BUILD := build
+VENV := $(BUILD)/venv
+PYTHON := $(VENV)/bin/python
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all run signoff check test clean
+
+all: $(BUILD)/burst_ctrl
+
+$(BUILD)/burst_ctrl: rtl/burst_ctrl.sv
+	mkdir -p $(BUILD)
+	iverilog -g2012 -o $@ $<
+
+$(VENV)/ready: requirements.txt
+	/usr/bin/python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# the whole supply at 1 ma and the typical corner
+run: all
+	signoff sim signoff/kolra.toml steady --corner typical
+
+signoff: all
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+check: all $(VENV)/ready
+	$(PYTHON) -m pytest -q tests
+
+test: check signoff
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,73 @@
+.subckt divider VMID VFB VSS
+
+* upper string, 5 of 28 equal units so VFB is 1.2 V at VMID = 1.461 V
+* 60/0.35 um units of 60.6 kohm, 1.7 Mohm in all for 0.86 uA
+xrt1 VMID t1 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+xrt2 t1 t2 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+xrt3 t2 t3 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+xrt4 t3 t4 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+xrt5 t4 VFB VSS sky130_fd_pr__res_high_po w=0.35 l=60
+
+* lower string, 23 units
+xrb1 VFB b1 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+xrb2 b1 b2 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+xrb3 b2 b3 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+xrb4 b3 b4 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+xrb5 b4 b5 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+xrb6 b5 b6 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+xrb7 b6 b7 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+xrb8 b7 b8 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+xrb9 b8 b9 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+xrb10 b9 b10 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+xrb11 b10 b11 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+xrb12 b11 b12 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+xrb13 b12 b13 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+xrb14 b13 b14 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+xrb15 b14 b15 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+xrb16 b15 b16 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+xrb17 b16 b17 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+xrb18 b17 b18 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+xrb19 b18 b19 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+xrb20 b19 b20 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+xrb21 b20 b21 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+xrb22 b21 b22 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+xrb23 b22 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=60
+
+* upper capacitor, 25 units of 10 x 10 um (0.21 pF each)
+* 23 upper to 5 lower would set ctop rtop equal to cbot rbot. the two extra units cancel the
+* comparator input and the strings' 60 fF to substrate, which left the 1 MHz ratio 1.6 % low
+* top plates on VFB keep the metal 3 bottom-plate load on VMID and VSS
+xct1 VFB VMID sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xct2 VFB VMID sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xct3 VFB VMID sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xct4 VFB VMID sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xct5 VFB VMID sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xct6 VFB VMID sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xct7 VFB VMID sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xct8 VFB VMID sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xct9 VFB VMID sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xct10 VFB VMID sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xct11 VFB VMID sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xct12 VFB VMID sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xct13 VFB VMID sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xct14 VFB VMID sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xct15 VFB VMID sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xct16 VFB VMID sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xct17 VFB VMID sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xct18 VFB VMID sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xct19 VFB VMID sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xct20 VFB VMID sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xct21 VFB VMID sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xct22 VFB VMID sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xct23 VFB VMID sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xct24 VFB VMID sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xct25 VFB VMID sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* lower capacitor, 5 units
+xcb1 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcb2 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcb3 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcb4 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcb5 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+.ends divider

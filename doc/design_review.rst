@@ -1,0 +1,83 @@
+Design review
+=============
+
+The architecture was reviewed before design work by reviewers who had only the requirements and the architecture. Each finding below was shown by a worked case, and the architecture was changed before any circuit was drawn. No limit was eased. The last column names the bench or row that covers the finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A five-transistor amplifier driving the pass gate directly puts the gate pole below the crossover of a loop whose output pole is dominant. Phase margin came to 4 to 29 degrees at 10 uA and 1 mA.
+     - fatal
+     - The pass gate is driven with a current. An NMOS transconductor on the amplifier output sinks current through a diode-connected 1:N copy of the pass device, so the gate sees a low impedance and the amplifier output sees only one small gate.
+     - ``ldo_loop`` at 10 uA, 100 uA and 1 mA at every corner (rows ``ldo_stability`` and ``ldo_stability_100u``), ``load_steps``
+   * - R2
+     - The clock gate latches GATE while CLK is low, so a grant registered on a rising edge reached the stage a clock late. Requests were granted two or three times and VMID sagged to 1.24 to 1.32 V, into the LDO's dropout.
+     - serious
+     - The comparator decides on the falling edge and its request, ANDed with the registered soft-start mask, drives GATE directly, so phase 1 starts half a clock later. The lower trip point is 1.46 V and Cmid is 1 nF.
+     - ``steady`` prints ``grant_latency_clocks`` and ``vmid_trough_v``
+   * - R3
+     - A full grant moves VMID by 2r(1 - r)(VIN - 2 VMID), not r(VIN - 2 VMID). At 3.6 V the output ripple came to 25 to 28 mV against the 25 mV limit.
+     - serious
+     - Corrected step, Cmid of 1 nF, and a pass gate that follows VMID, so VMID reaches VOUT only through the pass device's output resistance. The LDO must reject at least 30 dB from 1 to 8 MHz.
+     - ``ldo_psrr`` (``psrr_2m_db``, ``psrr_8m_db``, ``step_mv``), ``steady.ripple_mv`` at ``fast_hot``
+   * - R4
+     - Comparator kickback dips the reference input, which sits on tens of femtofarads behind 10 kohm, by about 0.2 V inside the latch's integration window.
+     - serious
+     - A MIM capacitor on the comparator's reference input equal to the divider's capacitance on the feedback input, so the kick is common mode. The input pair is sized for a sigma of at most 3 mV.
+     - ``comparator_offset`` with the reference through 10 kohm and the divider on the feedback input, 20 seeds at every corner
+   * - R5
+     - With VIN up and VDD18 at 0, the level shifters hold arbitrary states. All four switches on draw about 65 mA, and S1 with S3 puts 3.6 V on VMID.
+     - serious
+     - A VIN-domain sense of VDD18 holds all four switches off while VDD18 is absent. EN must stay low until both supplies are valid, and EN low holds the controller in reset.
+     - ``power_order`` (row ``power_order_current`` and ``power_order_vmid``), ``startup`` with a second enable
+   * - R6
+     - With a PMOS pass device, the input of a five-transistor amplifier on the mirror's diode side raises the output, so the loop as first drawn was positive and latched VOUT to VMID.
+     - serious
+     - The loop's sign is fixed by device: VOUT goes to the input whose rise lowers the transconductor's current.
+     - ``ldo_loop``, ``load_steps``
+   * - R7
+     - If the upper trip point plus the worst offset reaches VIN/2 at 3.0 V, VMID can never reach it and the stage switches every clock with no load.
+     - serious
+     - Lower trip point 1.46 V, with the upper trip point plus 14.5 mV of offset below 1.5 V.
+     - ``load_steps`` prints ``grant_duty_10u`` at every corner
+   * - R8
+     - Idle runs over three bursts and offset searches with slow ramps put CI at 14 to 34 minutes on 8 cores with no margin.
+     - serious
+     - ``idle`` runs one burst period from an initial condition at the trip point, offset trip points are found by bisection with alterparam and reset, and the whole-circuit benches start from an initial condition at regulation.
+     - ``.ci/run`` prints its wall time
+   * - R9
+     - Divider capacitors in the ratio of the resistors give a high-frequency ratio of 0.17 against 0.83 at DC, so a grant reaches VFB over six clocks and the stage keeps pumping.
+     - minor
+     - Ctop times Rtop equals Cbot times Rbot, with Cbot of at least 1 pF.
+     - ``divider_ratio`` (row ``divider_tracking``)
+
+A second review of the architecture, again by reading alone, found the cases below. Each was checked with the shortest simulation that could show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - VIN and VDD18 vary independently, but the corners move them together. The architecture gave the VIN-domain sense of VDD18 no threshold, and a sense that trips at about half of VIN would read 1.62 V as absent at VIN 3.6 V and hold the stage off. The level shifters must also flip with 1.62 V gates against 3.6 V.
+     - serious
+     - The sense's pull-up PMOS has its gate on VDD18, so its trip point follows the NMOS threshold and lies between 0.73 and 0.98 V over process, temperature and VIN (``vdd18_sense``). The level shifters were sized for 1.62 V against 3.6 V at the slow and cold corner.
+     - rows ``dead_time`` (VIN 3.0 and 3.6 V with VDD18 1.62 and 1.98 V at every corner), ``startup_high_vin_low_vdd18`` and ``startup_low_vin_high_vdd18``
+   * - S2
+     - With the error amplifier's mirror on VMID, its output follows VMID and the transconductor passes the ripple to the pass gate, which limits rejection at 10 kHz to about 31 dB against the 40 dB row.
+     - serious
+     - The error amplifier runs from VDD18, with a thick-oxide input pair for its 1.2 V inputs at 1.62 V. With the mirror and the lag diode moved back to VMID in a copy of the first cut, ``ldo_psrr`` at typical read 30.0 dB at 10 kHz, against 51.5 dB with them on VDD18.
+     - row ``ldo_rejection`` at every corner
+
+The second review also held that ngspice's reset draws new mismatch at every bisection step of the offset search. A run of ``comparator_offset`` that repeats its whole bisection within one sample gave the same trip points in every printed digit for two seeds, and the two seeds gave different offsets, so the search tests one comparator throughout.
