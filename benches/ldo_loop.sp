@@ -14,8 +14,8 @@ ren vdd18 en 1k
 xdut vmid vref vdd18 en vout 0 ldo
 bload vout 0 i={iload}*min(1,max(v(vout),0)/0.1)
 
-* The loop is broken at the block's sense line: its resistor is opened and a voltage
-* source is placed from vout to the amplifier's gate, whose impedance is far above that of vout.
+* the loop is broken at the block's sense line. its resistor is opened and a voltage source
+* is placed from vout to the amplifier's gate, whose impedance is far above that of vout
 vinj xdut.fb vout dc 0 ac 1
 
 .control

@@ -31,22 +31,25 @@ xref nref nref VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=
 xadapt nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit for the nb mirrors
 
 * minimum load
-* The output is bled by about 1 uA, so that pass-device leakage cannot lift an unloaded output to VMID.
+* the output is bled by about 1 ua, so that pass-device leakage cannot lift an unloaded output to vmid
 xbleed VOUT nref VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half of nref
 
 * gate pull-up
-* A resistor from VMID to the pass gate closes the gate quickly at light load and lifts the gate pole there, where the diode alone carries too little current.
+* a resistor from vmid to the pass gate closes the gate quickly at light load and lifts the gate
+* pole there, where the diode alone carries too little current
 xpu VMID pg VSS sky130_fd_pr__res_high_po w=0.35 l=160 $ 150 kohm, 2 ua at no load
 
 * disabled state
-* ea is held low while EN is low, so the transconductor cannot pull the pass gate down at enable before the amplifier has its bias.
+* ea is held low while en is low, so the transconductor cannot pull the pass gate down at enable
+* before the amplifier has its bias
 xoff pg EN VMID VMID sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up only, off with en above vmid
 xenb_n enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
 xenb_p enb EN VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xeaoff ea enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off leakage well below the tail
 
 * reference filter and sense line
-* The loop bench opens xrs to break the loop at the amplifier's gate, so keep it as the only path from VOUT to fb.
+* the loop bench opens xrs to break the loop at the amplifier's gate, so keep it as the only path
+* from vout to fb
 xrf VREF vrf VSS sky130_fd_pr__res_high_po w=0.35 l=540 $ 0.5 mohm
 xcf vrf VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 9.8 pf, 30 khz corner
 xrs VOUT fb VSS sky130_fd_pr__res_high_po w=0.35 l=2 $ short sense line
