@@ -3,7 +3,7 @@ VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all run signoff check test clean
+.PHONY: all run crossings signoff check test clean
 
 all: $(BUILD)/burst_ctrl
 
@@ -16,9 +16,13 @@ $(VENV)/ready: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# the whole supply at 1 ma and the typical corner
+# the whole supply at 1 mA and the typical corner
 run: all
 	signoff sim signoff/kolra.toml steady --corner typical
+
+# outside ci: the blocks' shortest benches at the crossings of the ranges
+crossings: all $(VENV)/ready
+	$(PYTHON) crossings/run.py --jobs 2
 
 signoff: all
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -33,7 +33,7 @@ let vin = v(vin_drive)[0]
 let on_n = 0.5
 let on_p = vin - 0.5
 
-* dead time at each edge, gates against 0.5 v from their off rail
+* dead time at each edge, gates against 0.5 V from their off rail
 let dead = 1
 let k = 1
 while k <= 5

@@ -1,4 +1,4 @@
-power stage clocked every cycle at 15 mhz with 1 ma on vmid
+power stage clocked every cycle at 15 MHz with 1 mA on vmid
 
 .param period=66.667n
 

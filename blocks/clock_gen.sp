@@ -8,10 +8,10 @@ xclk_p clock clock_b VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0
 
 * phase 1 enable: clock high and both phase 2 switches off
 * thick oxide because off3 and off4 swing to vin
-xen1_n1 phase1_b clock stack1_a VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of three at 1.62 v
+xen1_n1 phase1_b clock stack1_a VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of three at 1.62 V
 xen1_n2 stack1_a off3 stack1_b VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xen1_n3 stack1_b off4 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xen1_p1 phase1_b clock VDD18 VDD18 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 v overdrive at ss, -40 c
+xen1_p1 phase1_b clock VDD18 VDD18 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 V overdrive at ss, -40 C
 xen1_p2 phase1_b off3 VDD18 VDD18 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xen1_p3 phase1_b off4 VDD18 VDD18 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xph1_n phase1 phase1_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives two shifter inputs
@@ -33,7 +33,7 @@ xph2n_p phase2_n phase2 VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 a
 
 * level shifters
 * each right node is pulled low while vdd18 is absent, which is the off state of its switch
-xls1_nl shift1_l phase1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ beats the pmos at 1.62 v against 3.6 v, ss, -40 c
+xls1_nl shift1_l phase1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ beats the pmos at 1.62 V against 3.6 V, ss, -40 C
 xls1_nr shift1_r phase1_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xls1_pl shift1_l shift1_r VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, sets the ratio
 xls1_pr shift1_r shift1_l VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -62,7 +62,7 @@ xdr1a_n drive1_a shift1_r VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29
 xdr1a_p drive1_a shift1_r VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xdr1b_n drive1_b drive1_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ taper of four
 xdr1b_p drive1_b drive1_a VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdr1c_n G1 drive1_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ about 0.5 pf of switch gate
+xdr1c_n G1 drive1_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ about 0.5 pF of switch gate
 xdr1c_p G1 drive1_b VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * driver for s2
@@ -70,7 +70,7 @@ xdr2a_n drive2_a shift2_l VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29
 xdr2a_p drive2_a shift2_l VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xdr2b_n drive2_b drive2_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdr2b_p drive2_b drive2_a VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdr2c_n G2 drive2_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ about 0.6 pf of switch gate
+xdr2c_n G2 drive2_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ about 0.6 pF of switch gate
 xdr2c_p G2 drive2_b VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * driver for s3
@@ -78,7 +78,7 @@ xdr3a_n drive3_a shift3_l VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29
 xdr3a_p drive3_a shift3_l VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xdr3b_n drive3_b drive3_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdr3b_p drive3_b drive3_a VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdr3c_n G3 drive3_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ about 0.6 pf of switch gate
+xdr3c_n G3 drive3_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ about 0.6 pF of switch gate
 xdr3c_p G3 drive3_b VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * driver for s4
@@ -86,7 +86,7 @@ xdr4a_n drive4_a shift4_l VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29
 xdr4a_p drive4_a shift4_l VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xdr4b_n drive4_b drive4_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdr4b_p drive4_b drive4_a VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xdr4c_n G4 drive4_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about 0.2 pf of switch gate
+xdr4c_n G4 drive4_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about 0.2 pF of switch gate
 xdr4c_p G4 drive4_b VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=12.5 l=0.5 ad=3.625 as=3.625 pd=25.58 ps=25.58
 
 * switch state detectors
@@ -104,8 +104,8 @@ xdet4_p off4 G4 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1
 
 * vdd18 sense
 * the pmos gate sits on vdd18, so the pull-up weakens as vdd18 rises and the trip point stays near the nmos threshold at any vin
-xsense_p sense VDD18 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ under 0.5 ua with vdd18 up
-xsense_n sense VDD18 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trips 0.73 to 0.98 v over corners and vin
+xsense_p sense VDD18 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ under 0.5 uA with vdd18 up
+xsense_n sense VDD18 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trips 0.73 to 0.98 V over corners and vin
 xpres_n present sense VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on the sense node
 xpres_p present sense VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xabs_n absent present VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives four shifter resets

@@ -16,7 +16,7 @@ module burst_ctrl (
         if (!en) en_sync <= 2'b00;
         else     en_sync <= {en_sync[0], 1'b1};
 
-    wire run_n = en_sync[1];
+    wire running = en_sync[1];
 
     // soft start: one cycle in four for 16 clocks, one in two for 16, then free
     logic [5:0] clocks;
@@ -28,8 +28,8 @@ module burst_ctrl (
                            | (clocks_next[4] & ~clocks_next[0])
                            | (~clocks_next[4] & (clocks_next[1:0] == 2'b00));
 
-    always_ff @(posedge clk or negedge run_n)
-        if (!run_n) begin
+    always_ff @(posedge clk or negedge running)
+        if (!running) begin
             clocks <= 6'd0;
             mask   <= 1'b0;
             ready  <= 1'b0;
@@ -41,6 +41,6 @@ module burst_ctrl (
 
     // the clock gate latches this while clk is low, so req has half a cycle to settle
     assign gate_en = req & mask;
-    assign ldo_en  = run_n;
+    assign ldo_en  = running;
 
 endmodule

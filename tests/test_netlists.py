@@ -1,43 +1,22 @@
-import re
 from pathlib import Path
 
 import pytest
 
+from netlist import (
+    JUNCTION_KEYS,
+    cell_of,
+    has_own_multiplier,
+    instances,
+    is_ideal,
+    logical_lines,
+    missing_junctions,
+    parameters,
+    subcircuits,
+)
+
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = sorted((ROOT / "blocks").glob("*.sp"))
 CASES = ROOT / "tests" / "cases"
-JUNCTION_KEYS = ("ad", "as", "pd", "ps")
-IDEAL_ELEMENTS = "vibefghswlr"
-
-
-def logical_lines(path):
-    lines = []
-    for raw in path.read_text().splitlines():
-        text = raw.split(";")[0].rstrip()
-        if not text.strip() or text.lstrip().startswith("*"):
-            continue
-        if text.startswith("+") and lines:
-            lines[-1] += " " + text[1:]
-        else:
-            lines.append(text.strip())
-    return lines
-
-
-def instances(path):
-    return [line for line in logical_lines(path) if not line.startswith(".")]
-
-
-def parameters(line):
-    return {key.lower(): value for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", line)}
-
-
-def own_subcircuits():
-    names = set()
-    for path in BLOCKS:
-        for line in logical_lines(path):
-            if line.lower().startswith(".subckt"):
-                names.add(line.split()[1].lower())
-    return names
 
 
 def test_blocks_exist():
@@ -47,37 +26,53 @@ def test_blocks_exist():
 @pytest.mark.parametrize("path", BLOCKS, ids=lambda path: path.name)
 def test_every_mosfet_has_junctions(path):
     for line in instances(path):
-        words = line.split()
-        model = next((word for word in words if "fet" in word.lower()), None)
-        if model is None or not words[0].lower().startswith("x"):
-            continue
-        given = parameters(line)
-        missing = [key for key in JUNCTION_KEYS if key not in given]
-        assert not missing, f"{path.name}: {words[0]} lacks {missing}"
+        assert not missing_junctions(line), f"{path.name}: {line.split()[0]} lacks {missing_junctions(line)}"
 
 
 @pytest.mark.parametrize("path", BLOCKS, ids=lambda path: path.name)
 def test_no_ideal_elements(path):
     for line in instances(path):
-        assert line[0].lower() not in IDEAL_ELEMENTS, f"{path.name}: {line}"
+        assert not is_ideal(line), f"{path.name}: {line}"
 
 
 @pytest.mark.parametrize("path", BLOCKS, ids=lambda path: path.name)
 def test_no_multiplier_on_own_subcircuits(path):
-    own = own_subcircuits()
+    own = subcircuits(BLOCKS)
     for line in instances(path):
-        words = line.split()
-        cell = [word for word in words if "=" not in word][-1].lower()
-        if cell in own:
-            assert "m" not in parameters(line), f"{path.name}: {words[0]} has m="
+        assert not has_own_multiplier(line, own), f"{path.name}: {line.split()[0]} has m="
 
 
-def test_linting_catches_a_missing_junction():
+# cases
+def test_missing_junction_is_rejected():
     line = instances(CASES / "missing_junction.sp")[0]
-    assert "ps" not in parameters(line)
-    assert "pd" in parameters(line)
+    assert missing_junctions(line) == ["ps"]
 
 
-def test_continuation_lines_are_joined():
+def test_complete_junctions_pass():
     line = instances(CASES / "continued_line.sp")[0]
     assert set(JUNCTION_KEYS) <= set(parameters(line))
+    assert missing_junctions(line) == []
+
+
+def test_dollar_comment_is_dropped():
+    lines = instances(CASES / "dollar_comment.sp")
+    assert cell_of(lines[0]) == "sky130_fd_pr__nfet_01v8"
+    assert "m" not in parameters(lines[0])
+    assert missing_junctions(lines[1]) == ["ad", "as", "pd", "ps"]
+
+
+def test_multiplier_on_own_subcircuit_is_rejected():
+    path = CASES / "own_multiplier.sp"
+    own = subcircuits([path])
+    flagged = [line.split()[0] for line in instances(path) if has_own_multiplier(line, own)]
+    assert flagged == ["xtwice"]
+
+
+def test_missing_netlist_fails():
+    with pytest.raises(FileNotFoundError):
+        logical_lines(CASES / "no_such_netlist.sp")
+
+
+def test_stray_continuation_fails():
+    with pytest.raises(ValueError):
+        logical_lines(CASES / "stray_continuation.sp")
