@@ -81,3 +81,58 @@ A second review of the architecture, again by reading alone, found the cases bel
      - row ``ldo_rejection`` at every corner
 
 The second review also held that ngspice's reset draws new mismatch at every bisection step of the offset search. A run of ``comparator_offset`` that repeats its whole bisection within one sample gave the same trip points in every printed digit for two seeds, and the two seeds gave different offsets, so the search tests one comparator throughout.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was run whole from a clean clone, meeting every binding row on the schematics, and was then probed beyond its own benches: 40-sample offset runs, a load sweep of the LDO loop, and waveforms of the whole-circuit benches. The cases below came out of that.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The offset row was met by the luck of its seeds. Another draw of 20 read 12.9 mV at typical, and the trip-point centre had a sigma of 4.9 mV over 40 samples against the 3 mV budget. The latch NMOS pair (1/0.3 um) contributed about 4 mV at the input and the input pair 2.2 to 3 mV.
+     - serious
+     - FIX_V1
+     - row ``offset`` (20 seeds at every corner, extracted layout) in ``signoff/kolra.toml`` and ``signoff/comparator.toml``; the 40-sample runs in the comparator's description
+   * - V2
+     - The LDO's phase margin was tested at 10 uA and 1 mA only. Between them, where the lag zero sat about 7 times below the crossover, it fell to 43.1 degrees at 300 uA (slow_cold).
+     - serious
+     - FIX_V2
+     - row ``ldo_stability_sweep`` (at least 50 degrees at 10, 30, 100, 300 uA and 1 mA at every corner)
+   * - V3
+     - Regulation through the load steps read 41.7 mV at fast_hot and 45.5 mV with VDD18 at 1.62 V. The amplifier slewed from a 0.8 uA tail at light load, and after a falling load only the load and the bleed discharged the output.
+     - serious
+     - FIX_V3
+     - rows ``regulation_budget`` (at most 35 mV at every corner) and ``regulation_vdd18`` (VDD18 at 1.62 and 1.98 V)
+   * - V4
+     - The whole-circuit benches started with the LDO's lag node near VDD18. It took about 19 us to settle at 100 uA, and VOUT sat about 11 mV low inside some measuring windows.
+     - moderate
+     - FIX_V4
+     - COVER_V4
+   * - V5
+     - The comparator's 55 um MIM square on its reference input is larger than the 30 um unit that the PDK's generator draws.
+     - moderate
+     - The capacitor is 30 units of 10 x 10 um, the same units as the divider's, in the schematic and in the layout.
+     - LVS of the drawn comparator in ``signoff/comparator.toml``
+   * - V6
+     - The project's netlist test read ngspice's ``$`` comments as words, so its multiplier check read a word of the comment as the cell name, and the missing-junction case checked only the parser.
+     - moderate
+     - The netlist reader ends a line at ``;`` and at a ``$`` after white space, and the cases check that a missing junction and a multiplier on an own subcircuit are rejected.
+     - ``tests/test_netlists.py`` with the cases ``dollar_comment.sp``, ``missing_junction.sp`` and ``own_multiplier.sp``
+   * - V7
+     - The hysteresis came from two opposing MOS capacitors on the latch outputs, balanced against each other, and extraction moves that balance.
+     - serious
+     - A small pair beside the input pair, with its drains on the input pair's drains and its gates driven by the latched decision, sets the hysteresis.
+     - row ``comparator_hysteresis`` (5 to 10 mV, 20 seeds at every corner, extracted layout)
+   * - V8
+     - With EN low the LDO's bleed had no bias, so VOUT floated and its state while disabled was not defined.
+     - minor
+     - FIX_V8
+     - COVER_V8
