@@ -48,7 +48,7 @@ What is not met or not built yet is listed in `signoff/pending`, which CI prints
 
 ## Running
 
-The main job, the whole supply at 1 mA and the typical corner, printing VOUT, its ripple and the efficiency:
+The main job, the whole supply at 1 mA and the typical corner, printing VOUT, its ripple, the efficiency and the load:
 
     make run
 
@@ -56,7 +56,9 @@ The tests, which build everything from source, run the project's own tests and t
 
     make test
 
-Both need the machine's tools: ngspice 45 with its d_cosim library for Icarus, Icarus Verilog 13, the sky130A PDK under `$PDK_ROOT`, Python 3 with venv, and `signoff`. `make test` installs pytest into `build/venv`. `.ci/run` installs the Debian packages it uses and runs `make test`.
+Both need the machine's tools: ngspice 45 with its d_cosim library for Icarus, Icarus Verilog 13, Magic and Netgen, the sky130A PDK under `$PDK_ROOT`, Python 3 with venv, and `signoff`. `make test` installs pytest into `build/venv`. `.ci/run` installs the Debian packages it uses and runs `make test`.
+
+Other targets: `make layout` draws the comparator into `build/layout/` (the GDS is never committed), and `make crossings` runs each block's shortest benches at the crossings of the specification's ranges, outside CI, and writes `doc/crossings.rst`.
 
 `signoff` is the project's sign-off tool and is required. Its last line gives the verdict, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN at best.
 
@@ -82,7 +84,9 @@ The top-level netlist is `blocks/kolra.sp` (subcircuit `kolra`).
 |---|---|
 | `blocks/` | one subcircuit a file: `power_stage`, `clock_gen`, `comparator`, `divider`, `ldo`, and the top level `kolra` |
 | `rtl/` | the burst controller and its co-simulation wrapper |
+| `layout/` | the comparator's Magic script and the script that renders its picture |
 | `benches/` | ngspice testbenches, run by `signoff` at the locked corners |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `crossings/` | the crossing corners and the script behind `make crossings` |
+| `signoff/` | the configurations (`kolra.toml` for the whole supply, `comparator.toml` for the drawn comparator), the locked limits and the pending list |
 | `doc/` | block descriptions, design failures and the design review |
 | `tests/` | the project's own tests |
