@@ -1,9 +1,9 @@
 .subckt ldo VMID VREF VDD18 EN VOUT VSS
 
 * pass device and its copies
-xpass VOUT pg VMID VMID sky130_fd_pr__pfet_01v8_lvt w=1485 l=0.75 nf=33 ad=222 as=222 pd=1540 ps=1540 $ 1 ma in 50 mv of dropout, l for output resistance at 0.15 v
-xdiode pg pg VMID VMID sky130_fd_pr__pfet_01v8_lvt w=45 l=0.75 nf=1 ad=13 as=13 pd=90.6 ps=90.6 $ one pass finger, n = 33
-xcopy nb pg VMID VMID sky130_fd_pr__pfet_01v8_lvt w=9 l=0.75 nf=1 ad=2.6 as=2.6 pd=18.58 ps=18.58 $ about 0.3 % of the load into the tail
+xpass VOUT pg VMID VMID sky130_fd_pr__pfet_01v8_lvt w=990 l=0.75 nf=33 ad=148 as=148 pd=1030 ps=1030 $ 1 ma in 60 mv of dropout, small gate for the light-load pole
+xdiode pg pg VMID VMID sky130_fd_pr__pfet_01v8_lvt w=30 l=0.75 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ one pass finger, n = 33
+xcopy nb pg VMID VMID sky130_fd_pr__pfet_01v8_lvt w=6 l=0.75 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1/165 of the load into the tail
 
 * transconductor and dropout clamp
 xgm pg ea ts VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32 $ 40 ua below 1.2 v gate at ss, thick oxide lifts ea
@@ -14,7 +14,7 @@ xin1 d1 vrf tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 nf=1 ad=2.32 as=2.32 p
 xin2 ea fb tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xin1
 xld1 d1 d1 VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ saturated with ea at 1.2 v on 1.62 v
 xld2 ea d1 VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xld1
-xtail0 tail nref VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0.8 ua no-load tail, slews ea at 0.4 v/us
+xtail0 tail nref VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=2 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 2.4 ua no-load tail, light-load bandwidth
 xtail1 tail nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 to 1 with the copy current
 
 * gain step above the lag zero
@@ -22,7 +22,7 @@ xcz ea z sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pf, zero near 0.3 mhz at 1 m
 cbz z VSS 20f $ estimated metal-3 bottom plate of xcz
 xz z z VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/gm sets the gain of about 3 above the zero
 xz0 z nref VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=12 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 45 na, holds the gain above the zero down at light load
-xz1 z nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ 1/12 of the copy current
+xz1 z nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/6 of the copy current, margin at 300 ua
 
 * bias
 xrbias VDD18 rb VSS sky130_fd_pr__res_high_po w=0.35 l=625 $ 0.58 mohm, about 2.2 ua, charges nref within 1 us of en
@@ -37,7 +37,7 @@ xbleed VOUT nref VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd
 * gate pull-up
 * a resistor from vmid to the pass gate closes the gate quickly at light load and lifts the gate
 * pole there, where the diode alone carries too little current
-xpu VMID pg VSS sky130_fd_pr__res_high_po w=0.35 l=160 $ 150 kohm, 2 ua at no load
+xpu VMID pg VSS sky130_fd_pr__res_high_po w=0.35 l=120 $ 110 kohm, 3 ua at no load
 
 * disabled state
 * ea is held low while en is low, so the transconductor cannot pull the pass gate down at enable
