@@ -7,11 +7,16 @@ kolra no-load power
 ven en_source 0 pwl(0 0 50n 0 51n {vdd18})
 vload load_ma 0 0
 
-* vmid starts just under the lower trip point, so the first grant comes at once
+* vmid starts just under the lower trip point, so the first grant comes at once. the ldo's
+* amplifier output and lag node float while ldo_en is low, so they start from their operating
+* points with no load at each corner (process told by vdd)
+.param ea_start = {vdd < 3.15 ? 0.934 : (vdd > 3.45 ? 0.399 : 0.777)}
+.param z_start = {vdd18 - (vdd < 3.15 ? 1.087 : (vdd > 3.45 ? 0.854 : 0.962)) - 0.045 * (vdd18 - 1.8)}
 .ic v(xdut.vmid)=1.455 v(vout)=1.2 v(xdut.xstage.ct)=1.455 v(xdut.xstage.cb)=0
+.ic v(xdut.xldo.ea)={ea_start} v(xdut.xldo.z)={z_start}
 
 .control
-save vin vdd18 vddd xdut.gclk i(vin) i(vdd18) i(vddd)
+save vin vdd18 vddd vout xdut.gclk i(vin) i(vdd18) i(vddd)
 tran 1n 90u
 
 * one burst period, from the first grant to the first grant of the next burst
@@ -30,5 +35,11 @@ let period = 1e6 * span
 echo "power_uw = $&power"
 echo "controller_uw = $&controller"
 echo "burst_period_us = $&period"
+
+* both ends of the period sit at the same point of the burst cycle
+meas tran vout_start find v(vout) at=$&start
+meas tran vout_stop find v(vout) at=$&stop
+let drift = 1000 * abs(vout_stop - vout_start)
+echo "vout_drift_mv = $&drift"
 .endc
 .end

@@ -8,11 +8,27 @@ kolra load steps
 ven en_source 0 pwl(0 0 50n 0 51n {vdd18})
 vload load_ma 0 pwl(0 0.01 3u 0.01 8u 1 14u 1 19u 0.01 24u 0.01)
 
+* regulation at 10 ua
+* the ldo's amplifier output and lag node float while ldo_en is low, so they start from their
+* operating points at each corner (process told by vdd)
+.param ea_start = {vdd < 3.15 ? 0.948 : (vdd > 3.45 ? 0.641 : 0.806)}
+.param z_start = {vdd18 - (vdd < 3.15 ? 1.105 : (vdd > 3.45 ? 0.874 : 0.981)) - 0.035 * (vdd18 - 1.8)}
 .ic v(xdut.vmid)=1.47 v(vout)=1.2 v(xdut.xstage.ct)=1.47 v(xdut.xstage.cb)=0
+.ic v(xdut.xldo.ea)={ea_start} v(xdut.xldo.z)={z_start}
 
 .control
-save vout vdd18 xdut.gclk
+save vout vdd18 xdut.gclk xdut.ldo_en xdut.xldo.ea
 tran 1n 24u
+
+* settle check ahead of the steps
+meas tran ea_begin find v(xdut.xldo.ea) at=0
+meas tran ea_enabled find v(xdut.xldo.ea) when v(xdut.ldo_en)=0.9 rise=1
+let ea_shift = 1000 * (ea_enabled - ea_begin)
+echo "ea_shift_mv = $&ea_shift"
+meas tran vout_early avg v(vout) from=1.5u to=2.25u
+meas tran vout_late avg v(vout) from=2.25u to=3u
+let drift = 1000 * abs(vout_late - vout_early)
+echo "vout_drift_mv = $&drift"
 
 meas tran vout_high max v(vout) from=3u to=24u
 meas tran vout_low min v(vout) from=3u to=24u

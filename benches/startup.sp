@@ -14,14 +14,23 @@ vload load_ma 0 1
 save vout xdut.vmid i(vin) ready
 tran 1n 26u
 
-* settled once vout stays within 3% of 1.2 v
+* settled once vout stays within 3% of 1.2 v, and within 1% for the fine figure
 let outside = abs(v(vout) - 1.2) gt 0.036
 meas tran left_1 when outside=0.5 cross=last from=0.5u to=14u
 let settle = 1e6 * (left_1 - 0.5u)
 echo "settle_us = $&settle"
+let outside_fine = abs(v(vout) - 1.2) gt 0.012
+meas tran left_fine when outside_fine=0.5 cross=last from=0.5u to=14u
+let settle_fine = 1e6 * (left_fine - 0.5u)
+echo "settle_1pct_us = $&settle_fine"
 meas tran left_2 when outside=0.5 cross=last from=16u to=26u
 let settle_again = 1e6 * (left_2 - 16u)
 echo "settle_again_us = $&settle_again"
+
+* output held low while disabled
+meas tran vout_off find v(vout) at=15.95u
+let vout_disabled = 1000 * vout_off
+echo "vout_disabled_mv = $&vout_disabled"
 
 meas tran inrush_peak min i(vin) from=0.5u to=14u
 let inrush = -1000 * inrush_peak

@@ -8,7 +8,13 @@ kolra steady state at 1 ma
 ven en_source 0 pwl(0 0 50n 0 51n {vdd18})
 vload load_ma 0 pwl(0 0.01 2.4u 0.01 2.9u 1)
 
+* regulation at 10 ua
+* the ldo's amplifier output and lag node float while ldo_en is low, so they start from their
+* operating points at each corner (process told by vdd)
+.param ea_start = {vdd < 3.15 ? 0.948 : (vdd > 3.45 ? 0.641 : 0.806)}
+.param z_start = {vdd18 - (vdd < 3.15 ? 1.105 : (vdd > 3.45 ? 0.874 : 0.981)) - 0.035 * (vdd18 - 1.8)}
 .ic v(xdut.vmid)=1.47 v(vout)=1.2 v(xdut.xstage.ct)=1.47 v(xdut.xstage.cb)=0
+.ic v(xdut.xldo.ea)={ea_start} v(xdut.xldo.z)={z_start}
 
 .control
 save vout vin vdd18 vddd xdut.vmid xdut.gclk xdut.req i(vin) i(vdd18) i(vddd) i(vsense)
@@ -25,6 +31,17 @@ meas tran vout_low min v(vout) from=$&start to=$&stop
 meas tran vout_mean avg v(vout) from=$&start to=$&stop
 let ripple = 1000 * (vout_high - vout_low)
 echo "ripple_mv = $&ripple"
+
+* the two halves of the window agree once the loop has settled
+let middle = (start + stop) / 2
+meas tran vout_first avg v(vout) from=$&start to=$&middle
+meas tran vout_second avg v(vout) from=$&middle to=$&stop
+let drift = 1000 * abs(vout_second - vout_first)
+echo "vout_drift_mv = $&drift"
+
+meas tran load_mean avg i(vsense) from=$&start to=$&stop
+let load = 1000 * load_mean
+echo "load_ma = $&load"
 
 let pin = -v(vin) * i(vin) - v(vdd18) * i(vdd18)
 let pout = v(vout) * i(vsense)

@@ -7,26 +7,34 @@ xcopy nb pg VMID VMID sky130_fd_pr__pfet_01v8_lvt w=6 l=0.75 nf=1 ad=1.74 as=1.7
 
 * transconductor and dropout clamp
 xgm pg ea ts VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32 $ 40 ua below 1.2 v gate at ss, thick oxide lifts ea
-xclamp ts nref VSS VSS sky130_fd_pr__nfet_01v8 w=720 l=1 nf=24 ad=108 as=108 pd=750 ps=750 $ 90 x nref, about 3 x the diode current at 1 ma, 2 x at ss
+xgmen ts EN tc VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ switch, under 30 mv at 90 ua
+xclamp tc nref VSS VSS sky130_fd_pr__nfet_01v8 w=720 l=1 nf=24 ad=108 as=108 pd=750 ps=750 $ 90 x nref, about 3 x the diode current at 1 ma, 2 x at ss
 
 * error amplifier on vdd18
 xin1 d1 vrf tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ thick oxide keeps the tail low at 1.2 v input
-xin2 ea fb tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xin1
+xin2 ao fb tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xin1
 xld1 d1 d1 VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ saturated with ea at 1.2 v on 1.62 v
-xld2 ea d1 VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xld1
+xld2 ao d1 VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xld1
 xtail0 tail nref VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=2 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 2.4 ua no-load tail, light-load bandwidth
 xtail1 tail nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 to 1 with the copy current
 
+* amplifier output switch
+* with en low the amplifier keeps running into ao while ea and the lag capacitor are cut off, so
+* a short disable leaves the loop at its operating point
+xaon ao EN ea VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch only
+xaop ao enb ea VDD18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch only
+
 * gain step above the lag zero
-xcz ea z sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pf, zero near 0.3 mhz at 1 ma
+* the lag diode can only source, so z recovers from above through its sinks alone
+xcz ea z sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pf, zero follows the load current
 cbz z VSS 20f $ estimated metal-3 bottom plate of xcz
 xz z z VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/gm sets the gain of about 3 above the zero
-xz0 z nref VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=12 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 45 na, holds the gain above the zero down at light load
-xz1 z nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/6 of the copy current, margin at 300 ua
+xz0 zk nref VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=12 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 45 na, holds the gain above the zero down at light load
+xz1 zk nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/6 of the copy current, margin at 300 ua
 
 * bias
-xrbias VDD18 rb VSS sky130_fd_pr__res_high_po w=0.35 l=625 $ 0.58 mohm, about 2.2 ua, charges nref within 1 us of en
-xenb rb EN nref VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch only
+* the reference runs whenever vdd18 is up, so the amplifier and the lag node stay biased while en is low
+xrbias VDD18 nref VSS sky130_fd_pr__res_high_po w=0.35 l=625 $ 0.58 mohm, about 2.2 ua
 xref nref nref VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32 $ reference of the nref mirrors
 xadapt nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit for the nb mirrors
 
@@ -40,12 +48,22 @@ xbleed VOUT nref VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd
 xpu VMID pg VSS sky130_fd_pr__res_high_po w=0.35 l=120 $ 110 kohm, 3 ua at no load
 
 * disabled state
-* ea is held low while en is low, so the transconductor cannot pull the pass gate down at enable
-* before the amplifier has its bias
+* with en low the transconductor's source is opened, the pass gate is tied to vmid and the output
+* is pulled to vss
 xoff pg EN VMID VMID sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up only, off with en above vmid
 xenb_n enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
 xenb_p enb EN VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xeaoff ea enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off leakage well below the tail
+
+* slow reset of the lag capacitor
+* while en is low ea sinks 35 na and z loses its sinks, so after a long disable the capacitor
+* holds ea low and z high, and the next enable is slewed through it instead of overdriving the
+* pass device
+xzsen z EN zk VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch only
+xeaoff ea enb eak VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch only
+xeasink eak nref VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 35 na, 1/64 of the reference
+
+* output pull-down
+xoutoff VOUT enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 20 kohm, holds vout under 50 mv against pass leakage
 
 * reference filter and sense line
 * the loop bench opens xrs to break the loop at the amplifier's gate, so keep it as the only path
