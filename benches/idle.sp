@@ -7,12 +7,15 @@ kolra no-load power
 ven en_source 0 pwl(0 0 50n 0 51n {vdd18})
 vload load_ma 0 0
 
-* vmid starts just under the lower trip point, so the first grant comes at once. the ldo's
-* amplifier output and lag node float while ldo_en is low, so they start from their operating
-* points with no load at each corner (process told by vdd)
+* vmid starts about 5 mv over the lower trip point, so the first grant comes after soft start
+* and after the ldo has recovered from the en-low start (its output pull-down takes about 9 mv
+* in 150 ns). the ldo's amplifier output and lag node float while ldo_en is low, so they and
+* vout start from their no-load operating points at each corner (process told by vdd). an
+* unloaded output above its level comes down only through the 1 ua bleed
 .param ea_start = {vdd < 3.15 ? 0.934 : (vdd > 3.45 ? 0.399 : 0.777)}
 .param z_start = {vdd18 - (vdd < 3.15 ? 1.087 : (vdd > 3.45 ? 0.854 : 0.962)) - 0.045 * (vdd18 - 1.8)}
-.ic v(xdut.vmid)=1.455 v(vout)=1.2 v(xdut.xstage.ct)=1.455 v(xdut.xstage.cb)=0
+.param vout_start = {vdd < 3.15 ? 1.2003 : (vdd > 3.45 ? 1.2243 : 1.2016)}
+.ic v(xdut.vmid)=1.465 v(vout)={vout_start} v(xdut.xstage.ct)=1.465 v(xdut.xstage.cb)=0
 .ic v(xdut.xldo.ea)={ea_start} v(xdut.xldo.z)={z_start}
 
 .control

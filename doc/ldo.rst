@@ -1,21 +1,23 @@
 LDO
 ===
 
-The LDO takes the intermediate rail (VMID, about 1.35 to 1.55 V) down to 1.2 V for
-loads of 10 uA to 1 mA. Its pass gate is driven with a current, as described in the
-Kolra architecture (Blocks). An NMOS transconductor (``xgm``) pulls its current through a
+The LDO takes the intermediate rail (VMID, about 1.35 to 1.7 V) down to 1.2 V for loads
+of 10 uA to 1 mA. Its pass gate is driven with a current, as described in the Kolra
+architecture (Blocks). An NMOS transconductor (``xgm``) pulls its current through a
 diode-connected copy of the pass device (``xdiode``, 1 to 33), so the gate sits one
 gate-source voltage below VMID and follows it. The error amplifier is a five-transistor
 stage with a thick-oxide NMOS input pair and an LVT PMOS mirror, supplied from VDD18.
-VOUT drives ``xin2``, whose rise lowers the transconductor's gate (Design review of the Kolra plan, R6).
+VOUT drives ``xin2``, whose rise lowers the transconductor's gate (Design review of the
+Kolra plan, R6).
 
 The output pole (1 nF ``xcout``) is dominant. The amplifier's output (``ea``) carries a
-lag network: ``xcz`` couples ``ea`` to the diode ``xz``, so the amplifier has its full
-gain (about 40 dB) below a few kHz and a gain of about 3 above its zero. The loop
-therefore has more than 45 dB of gain at 10 kHz at 1 mA, and still crosses over near
-2 to 4 MHz with the gate pole above it. The tail current and the bias of ``xz`` are a
-fixed part from the VDD18 reference plus a copy of the load current (``xcopy``), so the
-lag zero and the amplifier's pole move down with the load together with the crossover.
+lag network: ``xcz`` (1.8 pF) couples ``ea`` to the diode ``xz``, so the amplifier has its
+full gain (about 40 dB) at low frequency and a gain of about 3 above the lag zero. The
+fixed tail (2.4 uA) and the lag node's sink (45 nA) come from the VDD18 reference, and a
+copy of the load current (``xcopy``, 1/165 of the pass current) adds to both: all of it to
+the tail and a sixth of it to the lag node. The lag zero therefore follows the crossover
+as the load changes. The lag node's share of the copy current also feeds a part of the
+pass current back to ``ea``, which damps the gate pole at medium loads.
 
 Ports
 -----
@@ -23,10 +25,10 @@ Ports
 ===== ========= ===============================================================
 Port  Level     Function
 ===== ========= ===============================================================
-VMID  1.35-1.55 V input, the switched-capacitor stage's intermediate rail
-VREF  1.2 V     reference, drives a gate through a 0.5 Mohm, 10 pF filter
+VMID  1.35-1.7 V input, the switched-capacitor stage's intermediate rail
+VREF  1.2 V     reference, drives a gate through a 0.5 Mohm, 9.8 pF filter
 VDD18 1.62-1.98 amplifier and bias supply
-EN    VDD18     active high; low turns the bias off and pulls the pass gate to VMID
+EN    VDD18     active high; low opens the loop and pulls VOUT to VSS
 VOUT  1.2 V     output, 10 uA to 1 mA, 1 nF inside the block
 VSS   0 V       ground
 ===== ========= ===============================================================
@@ -35,134 +37,254 @@ Operation
 ---------
 
 The reference current (about 2.2 uA at typical) is set by a 0.58 Mohm res_high_po from
-VDD18 into ``nref`` and is cut by ``xenb`` while EN is low. ``nref`` sets the amplifier's
-fixed tail (0.8 uA), the bias of the lag diode, a 1.1 uA bleed on VOUT, and the dropout
-clamp ``xclamp`` in the transconductor's source (about 3 times the diode current at 1 mA
-and twice at slow_cold). In dropout the clamp holds the diode current, so the pass
-device stays in its linear region and VOUT follows VMID less the dropout. The reference
-charges ``nref`` within about 1 us of EN.
+VDD18 into ``nref`` and runs whenever VDD18 is present. ``nref`` sets the amplifier's
+fixed tail, the lag node's sink, a 1.1 uA bleed on VOUT and the dropout clamp ``xclamp``
+in the transconductor's source (about 3 times the diode current at 1 mA and twice at
+slow_cold). In dropout the clamp holds the diode current, so the pass device stays in
+its linear region and VOUT follows VMID less the dropout.
 
-A 150 kohm res_high_po from VMID to the pass gate (``xpu``) carries about 2 uA at light
+A 110 kohm res_high_po from VMID to the pass gate (``xpu``) carries about 3 uA at light
 load. It lets the gate close quickly when the load falls, and its conductance lifts the
 gate pole at 10 uA, where the diode alone carries about 0.3 uA.
 
-With EN low, ``xoff`` ties the pass gate to VMID and ``xeaoff`` holds the amplifier's
-output low, so the output is undriven. At enable the amplifier must raise its output
-from ground before the transconductor conducts. Without ``xeaoff`` the amplifier output
-rests near VDD18 while its tail is off, and the pass device turned fully on at enable.
+The lag diode can only source current into ``z``. When ``ea`` falls, the diode holds
+``z`` and the amplifier slews ``ea`` through ``xcz`` at its tail current divided by
+1.8 pF. When ``ea`` rises faster than the sink can follow, ``z`` lifts off and returns
+only through the sink (45 nA plus a sixth of the copy current). The fixed tail sets the
+recovery from a falling load at light load, which is the hardest case of the load steps.
+
+Disabled state
+~~~~~~~~~~~~~~
+
+With EN low:
+
+* ``xoff`` ties the pass gate to VMID and ``xgmen`` opens the transconductor's source;
+* ``xoutoff`` pulls VOUT to VSS through about 20 kohm;
+* ``xaon`` and ``xaop`` disconnect the amplifier output (``ao``) from ``ea``, and the
+  amplifier and reference keep running (4.1 uA from VDD18 at typical);
+* ``xzsen`` removes the lag node's sinks and ``xeasink`` pulls 35 nA from ``ea``.
+
+``ea`` and the lag capacitor are therefore left floating with their operating charge.
+A short disable (the 150 ns that the controller's synchroniser holds LDO_EN low at the
+start of every whole-circuit bench) leaves the loop at its operating point. Over a long
+disable the slow reset moves the lag capacitor to ``ea`` low and ``z`` high, so the next
+enable is slewed through the capacitor and the output rises without overdriving the pass
+device. The disabled output is held under 50 mV against the pass device's leakage with
+VMID at 1.8 V.
 
 The loop bench breaks the loop at the short sense resistor ``xrs`` between VOUT and the
 amplifier's gate. The resistor is opened with ``alter`` and a voltage source is placed
 across it, which keeps the operating point. Keep ``xrs`` as the only path from VOUT to
 ``fb``.
 
+Whole-circuit benches
+~~~~~~~~~~~~~~~~~~~~~
+
+The whole-circuit benches that start at regulation (``load_steps``, ``steady``,
+``idle``) set ``ea`` and ``z`` by ``.ic`` to their operating points at 10 uA (no load for
+``idle``) for each corner, with the process told by VIN and a small slope with VDD18.
+These values come from an operating point of the block at VMID 1.47 V (1.455 V for
+``idle``) and must be taken again when the amplifier, the lag network or the
+transconductor is resized. Each bench prints ``vout_drift_mv`` (load_steps: the two
+halves of 1.5 to 3 us ahead of the first step; steady: the two halves of its window;
+idle: the two ends of its burst period), which must stay under 1 mV. ``load_steps``
+also prints how far ``ea`` moved during the EN-low start (``ea_shift_mv``).
+
 Results
 -------
 
-Schematic, from the run ``signoff run signoff/kolra.toml`` of the delivered files
-(report in ``build/signoff/kolra``). The step is a 0.35 V step of the ideal source behind
-50 ohm and 1 nF at every corner. Dropout is VMID less VOUT where VOUT has fallen 1% in a
-DC sweep of VMID at 1 mA.
+All figures are from the schematic.
 
-=========================== ======= ========= ======== ================
-Figure (ldo_psrr, 1 mA)     typical slow_cold fast_hot limit / budget
-=========================== ======= ========= ======== ================
-psrr_10k_db                 51.9    51.6      48.1     40 / 42
-psrr_1m_db                  21.6    23.5      17.4     20 (stretch) / 30
-psrr_2m_db                  19.7    21.7      16.0     30 (budget)
-psrr_8m_db                  26.6    24.3      26.1     30 (budget)
-step_mv                     8.4     7.4       11.5     12 (budget)
-dropout_mv                  49.3    56.2      45.2     110 / 150
-=========================== ======= ========= ======== ================
+Loop, from ``signoff sim signoff/kolra.toml ldo_loop --corner CORNER --at
+iload=10u,30u,100u,300u,1m`` at each corner:
 
 =========================== ======= ========= ======== ================
 Figure (ldo_loop)           typical slow_cold fast_hot limit / budget
 =========================== ======= ========= ======== ================
-phase_margin_deg, 10 uA     48.6    47.0      48.0     45 / 50
-phase_margin_deg, 100 uA    47.1    45.0      50.3     45 / 50
-phase_margin_deg, 1 mA      55.5    55.7      60.9     45 / 50
-unity_gain_mhz, 10 uA       0.35    0.50      0.17
-unity_gain_mhz, 100 uA      0.96    1.31      0.72
-unity_gain_mhz, 1 mA        2.81    3.82      2.06
-dc_loop_gain_db, 10 uA      75.4    80.4      62.7
-dc_loop_gain_db, 100 uA     69.2    71.8      65.1
-dc_loop_gain_db, 1 mA       54.5    52.5      52.3     42 (budget)
+phase_margin_deg, 10 uA     56.9    59.0      56.7     45 / 50
+phase_margin_deg, 30 uA     57.1    57.7      57.3     45 / 50
+phase_margin_deg, 100 uA    55.3    55.0      56.4     45 / 50
+phase_margin_deg, 300 uA    53.6    53.6      55.1     45 / 50
+phase_margin_deg, 1 mA      65.5    65.8      69.3     45 / 50
+unity_gain_mhz, 10 uA       0.63    0.82      0.33
+unity_gain_mhz, 300 uA      1.56    2.01      1.25
+unity_gain_mhz, 1 mA        2.01    2.62      1.46
+dc_loop_gain_db, 1 mA       52.1    50.2      49.5
 =========================== ======= ========= ======== ================
 
-The phase margin at 100 uA and slow_cold reads 44.985 degrees, just under the 45 degrees
-of the project's own row at that load, which therefore stands in the pending list.
+Rejection, dropout and load ramps, from ``signoff sim signoff/kolra.toml ldo_psrr`` and
+``ldo_ramp`` with ``--corner typical,slow_cold,fast_hot``. The step is a 0.35 V step of
+the ideal source behind 50 ohm and 1 nF. Dropout is VMID less VOUT where VOUT has fallen
+1% in a DC sweep of VMID at 1 mA. The ramps run 1 mA to 10 uA and back with 5 us edges
+while VMID is held.
 
-Bias, from ``signoff sim signoff/kolra.toml ldo_bias`` at each corner (EN raised at 2 us
-with the output at 0 and no load, averaged from 150 to 200 us): 4.9, 3.3 and 7.2 uW from
-VDD18 at typical, slow_cold and fast_hot. With no load the output overshoots at enable
-and returns only through the 1.1 uA bleed, so 200 us after EN it still reads 1233 mV at
-typical and 1355 mV at fast_hot (1200 mV at slow_cold). From 10 uA up the load itself
-brings the output back.
+=========================== ======= ========= ======== ================
+Figure, 1 mA                typical slow_cold fast_hot limit / budget
+=========================== ======= ========= ======== ================
+psrr_10k_db                 49.5    49.2      45.6     40 / 42
+psrr_1m_db                  16.7    18.6      13.0     20 (stretch) / 30
+psrr_2m_db                  15.9    16.7      13.7     30 (budget)
+psrr_8m_db                  25.5    23.9      24.7     30 (budget)
+step_mv                     10.9    9.7       15.5     12 (budget)
+dropout_mv                  57.4    63.9      53.0     110 / 150
+overshoot_mv (ldo_ramp)     19.1    15.5      25.1
+undershoot_mv (ldo_ramp)    12.2    9.2       16.0
+=========================== ======= ========= ======== ================
 
-Not run: mismatch samples, the specification's crossings (fast and hot at low supply,
-passives against transistors), VDD18 rejection and noise. The rejection from 1 to 8 MHz
-misses the 30 dB budget at every corner and the 1 MHz stretch row misses at fast_hot.
-In the whole circuit the output ripple at 1 mA is 5.5 mV at most (``steady``), so the
-high-frequency rejection is not what limits the ripple row.
+Bias and disabled state, from ``signoff sim signoff/kolra.toml ldo_bias`` and
+``ldo_enable`` with ``--corner typical,slow_cold,fast_hot``. ``ldo_bias`` raises EN at
+2 us with the output at 0 and no load and averages from 150 to 200 us. ``ldo_enable``
+takes an operating point with EN low, no load and VMID at about 1.8 V, then enables at
+10 uA from a discharged output, disables for 2 us and later for 20 us and enables again.
+Its peaks are the highest VOUT after each enable, less 1.2 V.
+
+=========================== ======= ========= ======== ================
+Figure                      typical slow_cold fast_hot limit / budget
+=========================== ======= ========= ======== ================
+bias_vdd18_uw               7.6     5.1       11.0
+bias_vmid_ua                2.9     4.4       1.5      3.5 (budget)
+vout_idle_mv                1201.6  1199.7    1209.5
+vout_disabled_mv            0.1     0.0       39.2     50
+disabled_vdd18_ua           4.1     3.1       5.5
+startup_10u_mv              30.6    23.1      32.7     50
+reenable_2us_mv             16.1    13.5      17.6     50
+reenable_20us_mv            30.2    29.9      32.5     50
+=========================== ======= ========= ======== ================
+
+The whole circuit on transistors, from ``signoff sim signoff/kolra.toml load_steps``
+with ``--corner typical,slow_cold,fast_hot`` and again with ``--at vdd18=1.62,1.98``.
+vout_error_mv is the largest deviation from 1.2 V through the steps.
+
+=========================== ======= ========= ======== ================
+Figure (load_steps)         typical slow_cold fast_hot limit / budget
+=========================== ======= ========= ======== ================
+vout_error_mv               18.8    13.7      28.5     50 / 35
+vout_error_mv, VDD18 1.62 V 19.9    13.7      31.0     50 / 35
+vout_error_mv, VDD18 1.98 V 18.1    11.9      28.5     50 / 35
+vout_drift_mv               0.09    0.11      0.82     1
+vout_drift_mv, VDD18 1.62 V 0.10    0.11      0.61     1
+vout_drift_mv, VDD18 1.98 V 0.06    0.07      0.82     1
+=========================== ======= ========= ======== ================
+
+From ``signoff sim signoff/kolra.toml steady --corner typical,slow_cold,fast_hot``, at
+1 mA. The first three rows are at each corner's own VIN, and efficiency is also given at
+3.3 V.
+
+=========================== ======= ========= ======== ================
+Figure (steady)             typical slow_cold fast_hot limit / budget
+=========================== ======= ========= ======== ================
+ripple_mv                   5.2     0.2       5.9      25 / 12
+vout_drift_mv               0.06    0.05      0.05     1
+load_ma                     1.00    1.00      1.00
+efficiency_pct at 3.3 V     63.4    63.9      64.0     48 / 62
+=========================== ======= ========= ======== ================
+
+From ``signoff sim signoff/kolra.toml idle --corner typical``, with no load over one
+burst period (51.7 us, from the first grant after soft start): power_uw 18.8 (limit 30,
+budget 20) and vout_drift_mv 0.53. The other corners were not run.
+
+From ``signoff sim signoff/kolra.toml startup --corner typical,slow_cold,fast_hot``,
+which also runs the rows' supply crossings at each of those corners. settle_us and
+settle_1pct_us count from EN until VOUT stays within 3% and 1% of 1.2 V at 1 mA.
+
+================================ ======= ========= ======== ================
+Figure (startup)                 typical slow_cold fast_hot limit / budget
+================================ ======= ========= ======== ================
+settle_us                        1.33    1.69      1.28     10 / 7
+settle_1pct_us                   1.95    2.39      1.34     10
+settle_again_us                  1.55    1.75      1.37
+settle_us, VIN 3.6 V, VDD18 1.62 1.67    1.28      1.54     10
+settle_1pct_us, same             2.16    2.23      2.06     10
+settle_us, VIN 3.0 V, VDD18 1.98 1.56    1.54      1.58     10
+settle_1pct_us, same             1.72    1.93      2.21     10
+================================ ======= ========= ======== ================
+
+Not run: mismatch samples, VDD18 rejection and noise, and ``ldo_enable`` and the whole
+circuit at the specification's crossings other than the start-up rows. The rejection
+from 1 to 8 MHz misses the 30 dB budget at every corner, the 1 MHz stretch row misses at
+every corner (it met at typical and slow_cold before the phase-margin work), and
+step_mv at fast_hot is over its 12 mV budget. In the whole circuit the output ripple at
+1 mA is 5.9 mV at most, so the high-frequency rejection is not what limits the ripple
+row.
 
 Design failures
 ---------------
 
 Amplifier output following VMID
   With the amplifier's mirror and lag diode on VMID, its output follows VMID and
-  modulates the transconductor's current. With the delivered sizes and only those three
-  devices moved to VMID, ldo_psrr at typical gave 30.0 dB at 10 kHz, against 51.5 dB
-  with them on VDD18 (``signoff sim`` of ldo_psrr with a copy of the block, typical).
-  The amplifier is supplied from VDD18, and the thick-oxide input pair keeps the tail
-  low enough for its 1.2 V inputs at 1.62 V.
+  modulates the transconductor's current, and the first trial gave 30.0 dB at 10 kHz
+  (ldo_psrr, typical) against 51.5 dB with them on VDD18. The amplifier is supplied from
+  VDD18, and the thick-oxide input pair keeps the tail low enough for its 1.2 V inputs
+  at 1.62 V.
 
 Too little loop gain at 10 kHz
   The pass device works at about 0.15 to 0.2 V of drain-source voltage, so its output
-  resistance at 1 mA is only about 0.5 kohm (estimated from the rejection at 1 MHz) and
-  the output pole lies above 10 kHz. Rejection at 10 kHz is then the loop gain at 10 kHz.
-  The first cut put the lag pole near 1 kHz with a gain below 1 above the zero, and gave
-  20 dB at 10 kHz at typical. The gain above the zero was raised to about 3 and the
-  zero moved up to about 0.3 MHz (smaller ``xcz``), which gives the loop 45 to 50 dB at
-  10 kHz. The pass length was raised from 0.5 to 0.75 um for a further 1 to 2 dB.
+  resistance at 1 mA is low and the output pole lies above 10 kHz. Rejection at 10 kHz
+  is then the loop gain at 10 kHz. A lag pole near 1 kHz with a gain below 1 above the
+  zero gave 20 dB at 10 kHz. The gain above the zero was raised to about 3 and the zero
+  moved up, and the pass length was raised from 0.5 to 0.75 um.
 
 Amplifier mirror out of saturation at slow_cold
-  At slow_cold and 1 mA the transconductor needs about 1.2 V on its gate, which left the
-  mirror's output device with 0.4 V and cut the amplifier's gain to 31 dB, so rejection
-  at 10 kHz fell to 38.4 dB. The mirror uses LVT devices at W/L 8/4 and the
-  transconductor was widened to 16 um, which gave 50.2 dB (51.9 dB in the delivered
-  block).
+  At slow_cold and 1 mA the transconductor needs about 1.2 V on its gate, which cut the
+  amplifier's gain and gave 38.4 dB at 10 kHz. The mirror uses LVT devices at W/L 8/4
+  and the transconductor was widened to 16 um.
 
 Tail current source in its linear region
-  A narrow thick-oxide input pair (1/4) needed 1.12 V of gate-source voltage, which left
-  79 mV on the tail source. The pair was widened to 8/4.
+  A narrow thick-oxide input pair (1/4) left 79 mV on the tail source. The pair was
+  widened to 8/4.
 
 Unloaded output rising to VMID
   With no load the pass device's leakage, and the transconductor's leakage times N,
-  charged the output to VMID. The transconductor's gate cannot fall below the amplifier's
-  tail node, which follows VOUT, so the transconductor kept about 1.5 uA at light load.
-  The bleed ``xbleed`` and the gate pull-up ``xpu`` now hold the gate off against that
-  current. With no load an enable overshoot still decays only through the bleed (see
-  Results), which is outside the load range of the specification.
+  charged the output to VMID. The bleed ``xbleed`` and the gate pull-up ``xpu`` hold the
+  gate off against that current. A pass length of 0.5 um was tried for a smaller gate and
+  raised the leakage at fast_hot until a 2 uA load no longer held the output at 1.2 V,
+  so the pass device keeps 0.75 um and was narrowed instead. At fast_hot with no load the output still rises
+  to 1209.5 mV, and to 1241.6 mV with VDD18 at 1.62 V (``ldo_bias --corner fast_hot
+  --at vdd18=1.62``), below the load range of the specification.
 
-Bias too slow at enable
-  The first cut took its reference from 0.26 uA into about 12 pF of mirror gates, so the
-  bias took about 10 us to settle after EN and the whole circuit's output collapsed
-  under load before the loop came up. The reference current was raised to 2.2 uA with a
-  larger reference device, and the clamp was shortened to 1 um, so ``nref`` settles
-  within about 1 us. With the clamp at 0.5 um its ratio to the 2 um reference fell and
-  the output dropped out at slow_cold and 1 mA, so 1 um it is.
+Phase margin between the load points
+  The rows tested 10 uA and 1 mA only. At 300 uA the landed block had 43.1 degrees at
+  slow_cold and 44.4 degrees at typical (ldo_loop with the five loads), because the amplifier's output pole (1/gm of
+  ``xz`` against the capacitance of ``ea`` and ``z``) and the lag zero sat close to the
+  crossover there, and at 10 uA the gate pole did. The lag node now takes a sixth of the
+  copy current instead of a twelfth, and the pass device was narrowed from 1485 to 990 um
+  at the same length, which lifts the gate pole at light load. A larger lag capacitor
+  also gave the margin but slowed the recovery from a falling load, so it was not kept.
 
 Overshoot when the load falls
-  With a 0.14 uA tail the amplifier's output slewed at about 0.08 V/us through the lag
-  capacitor, and only the diode's own current could close the pass gate. A ramp from
-  1 mA to 10 uA in 5 us lifted the output by 59 mV with VMID held still (``ldo_ramp``). The tail is now
-  0.8 uA and the gate has the 150 kohm pull-up, which gives 23 to 40 mV at the three
-  corners (``signoff sim signoff/kolra.toml ldo_ramp`` at each corner). The larger tail raised the crossover at 10 uA above the gate pole, and the
-  pull-up's conductance and a larger bias of the lag diode (45 nA) brought the phase
-  margin back above 45 degrees at 10 uA.
+  After a fall from 1 mA to 10 uA the pass device can only stop conducting, and the
+  output comes down through the load and the bleed alone. The overshoot is set by how
+  fast the amplifier brings ``ea`` down through ``xcz`` at light load. With a 0.8 uA
+  tail the whole circuit reached 41.7 mV at fast_hot and 45.5 mV with VDD18 at 1.62 V
+  (load_steps, in the review of the first circuit). The fixed tail is now 2.4 uA.
+
+Lag node left high after enable
+  With EN low the bias was off, ``xeaoff`` held ``ea`` at VSS and the lag node floated
+  toward VDD18. At enable ``ea`` had to rise by about 0.8 V, which pushed ``z`` above VDD18,
+  and only the 45 nA sink brought it back, in about 19 us at 100 uA (review of the first
+  circuit). The whole-circuit benches could not set ``ea`` by
+  ``.ic``, because ``xeaoff`` discharged it in the 150 ns before LDO_EN rose. The
+  disabled state described above replaces it.
+
+Amplifier tail switched off while disabled
+  Switching off the tail, the lag sinks and the lag diode with EN (and keeping the
+  reference running) left the mirror's diode side without current. At enable the input
+  device pulled ``ea`` well below its operating point before the mirror conducted, and the lag node
+  was left above its operating point. The amplifier now keeps running while disabled and
+  only its output is switched.
+
+Start-up at light load after a long disable
+  With ``ea`` simply floating while disabled it drifted toward VDD18, and the next
+  enable at 10 uA drove the pass device to the clamp and overshot by 217 to 230 mV
+  (``ldo_enable`` on that trial block, typical and fast_hot). The slow reset (``xeasink``, ``xzsen``) brings
+  this to the figures in the table above.
+
+Output floating while disabled
+  With EN low nothing drove VOUT. ``xoutoff`` now pulls it to VSS. A first size of
+  about 55 kohm did not hold 50 mV against the pass device's leakage at fast_hot with
+  VMID at 1.8 V, so it is about 20 kohm.
 
 Pass device fully on at enable
-  With EN low the amplifier had no tail current, so its output rested near VDD18. At
-  enable the clamp's bias arrived before the amplifier's, the transconductor pulled the
-  gate down, and a precharged output rose to 1.35 V. ``xeaoff`` now holds the amplifier's
-  output low while EN is low.
+  With EN low the amplifier had no tail current, so its output rested near VDD18, and at
+  enable a precharged output rose to 1.35 V. The disabled state described above keeps
+  ``ea`` away from the rail through a short disable and resets it low over a long one.
