@@ -10,11 +10,12 @@ vload load_ma 0 0
 * vmid starts about 5 mv over the lower trip point, so the first grant comes after soft start
 * and after the ldo has recovered from the en-low start (its output pull-down takes about 9 mv
 * in 150 ns). the ldo's amplifier output and lag node float while ldo_en is low, so they and
-* vout start from their no-load operating points at each corner (process told by vdd). an
-* unloaded output above its level comes down only through the 1 ua bleed
-.param ea_start = {vdd < 3.15 ? 0.934 : (vdd > 3.45 ? 0.399 : 0.777)}
-.param z_start = {vdd18 - (vdd < 3.15 ? 1.087 : (vdd > 3.45 ? 0.854 : 0.962)) - 0.045 * (vdd18 - 1.8)}
-.param vout_start = {vdd < 3.15 ? 1.2003 : (vdd > 3.45 ? 1.2243 : 1.2016)}
+* vout start from their no-load operating points at each corner, with the process told by
+* the kit's oxide thickness. an unloaded output above its level comes down only through the
+* 1 ua bleed
+.param ea_start = {sw_tox_lv_corner > 4.2e-9 ? 0.934 : (sw_tox_lv_corner < 4.1e-9 ? 0.399 : 0.777)}
+.param z_start = {vdd18 - (sw_tox_lv_corner > 4.2e-9 ? 1.087 : (sw_tox_lv_corner < 4.1e-9 ? 0.854 : 0.962)) - 0.045 * (vdd18 - 1.8)}
+.param vout_start = {sw_tox_lv_corner > 4.2e-9 ? 1.2003 : (sw_tox_lv_corner < 4.1e-9 ? 1.2243 : 1.2016)}
 .ic v(xdut.vmid)=1.465 v(vout)={vout_start} v(xdut.xstage.ct)=1.465 v(xdut.xstage.cb)=0
 .ic v(xdut.xldo.ea)={ea_start} v(xdut.xldo.z)={z_start}
 

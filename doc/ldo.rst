@@ -25,7 +25,7 @@ Ports
 ===== ========= ===============================================================
 Port  Level     Function
 ===== ========= ===============================================================
-VMID  1.35-1.7 V input, the switched-capacitor stage's intermediate rail
+VMID  1.35-1.7  input, the switched-capacitor stage's intermediate rail
 VREF  1.2 V     reference, drives a gate through a 0.5 Mohm, 9.8 pF filter
 VDD18 1.62-1.98 amplifier and bias supply
 EN    VDD18     active high; low opens the loop and pulls VOUT to VSS
@@ -81,14 +81,15 @@ Whole-circuit benches
 ~~~~~~~~~~~~~~~~~~~~~
 
 The whole-circuit benches that start at regulation (``load_steps``, ``steady``,
-``idle``) set ``ea`` and ``z`` by ``.ic`` to their operating points at 10 uA (no load for
-``idle``) for each corner, with the process told by VIN and a small slope with VDD18.
-These values come from an operating point of the block at VMID 1.47 V (1.455 V for
-``idle``) and must be taken again when the amplifier, the lag network or the
-transconductor is resized. Each bench prints ``vout_drift_mv`` (load_steps: the two
-halves of 1.5 to 3 us ahead of the first step; steady: the two halves of its window;
-idle: the two ends of its burst period), which must stay under 1 mV. ``load_steps``
-also prints how far ``ea`` moved during the EN-low start (``ea_shift_mv``).
+``idle``) set ``ea`` and ``z`` by ``.ic`` to their operating points at 10 uA (no load
+for ``idle``) for each corner, with the process told by the kit's oxide-thickness
+parameter (``sw_tox_lv_corner``) and a small slope with VDD18. These values come from an
+operating point of the block at VMID 1.47 V (1.455 V for ``idle``, whose output also
+starts at its no-load level) and must be taken again when the amplifier, the lag network
+or the transconductor is resized. Each bench prints ``vout_drift_mv`` (load_steps: the
+two halves of 1.5 to 3 us ahead of the first step; steady: the two halves of its window;
+idle: the two ends of its burst period), which must stay under 1 mV. ``load_steps`` also
+prints how far ``ea`` moved during the EN-low start (``ea_shift_mv``).
 
 Results
 -------
@@ -119,7 +120,7 @@ the ideal source behind 50 ohm and 1 nF. Dropout is VMID less VOUT where VOUT ha
 while VMID is held.
 
 =========================== ======= ========= ======== ================
-Figure, 1 mA                typical slow_cold fast_hot limit / budget
+Figure (ldo_psrr, ldo_ramp) typical slow_cold fast_hot limit / budget
 =========================== ======= ========= ======== ================
 psrr_10k_db                 49.5    49.2      45.6     40 / 42
 psrr_1m_db                  16.7    18.6      13.0     20 (stretch) / 30
@@ -176,7 +177,7 @@ Figure (steady)             typical slow_cold fast_hot limit / budget
 ripple_mv                   5.2     0.2       5.9      25 / 12
 vout_drift_mv               0.06    0.05      0.05     1
 load_ma                     1.00    1.00      1.00
-efficiency_pct at 3.3 V     63.4    63.9      64.0     48 / 62
+efficiency_pct at 3.3 V     63.4    62.8      64.0     48 / 62
 =========================== ======= ========= ======== ================
 
 From ``signoff sim signoff/kolra.toml idle --corner typical``, with no load over one
@@ -236,20 +237,21 @@ Tail current source in its linear region
 Unloaded output rising to VMID
   With no load the pass device's leakage, and the transconductor's leakage times N,
   charged the output to VMID. The bleed ``xbleed`` and the gate pull-up ``xpu`` hold the
-  gate off against that current. A pass length of 0.5 um was tried for a smaller gate and
-  raised the leakage at fast_hot until a 2 uA load no longer held the output at 1.2 V,
-  so the pass device keeps 0.75 um and was narrowed instead. At fast_hot with no load the output still rises
-  to 1209.5 mV, and to 1241.6 mV with VDD18 at 1.62 V (``ldo_bias --corner fast_hot
-  --at vdd18=1.62``), below the load range of the specification.
+  gate off against that current. A pass length of 0.5 um was tried for a smaller gate
+  and raised the leakage at fast_hot until a 2 uA load no longer held the output at 1.2
+  V, so the pass device keeps 0.75 um and was narrowed instead. At fast_hot with no load
+  the output still rises to 1209.5 mV, and to 1241.6 mV with VDD18 at 1.62 V (``ldo_bias
+  --corner fast_hot --at vdd18=1.62``), below the load range of the specification.
 
 Phase margin between the load points
   The rows tested 10 uA and 1 mA only. At 300 uA the landed block had 43.1 degrees at
-  slow_cold and 44.4 degrees at typical (ldo_loop with the five loads), because the amplifier's output pole (1/gm of
-  ``xz`` against the capacitance of ``ea`` and ``z``) and the lag zero sat close to the
-  crossover there, and at 10 uA the gate pole did. The lag node now takes a sixth of the
-  copy current instead of a twelfth, and the pass device was narrowed from 1485 to 990 um
-  at the same length, which lifts the gate pole at light load. A larger lag capacitor
-  also gave the margin but slowed the recovery from a falling load, so it was not kept.
+  slow_cold and 44.4 degrees at typical (ldo_loop with the five loads), because the
+  amplifier's output pole (1/gm of ``xz`` against the capacitance of ``ea`` and ``z``)
+  and the lag zero sat close to the crossover there, and at 10 uA the gate pole did. The
+  lag node now takes a sixth of the copy current instead of a twelfth, and the pass
+  device was narrowed from 1485 to 990 um at the same length, which lifts the gate pole
+  at light load. A larger lag capacitor also gave the margin but slowed the recovery
+  from a falling load, so it was not kept.
 
 Overshoot when the load falls
   After a fall from 1 mA to 10 uA the pass device can only stop conducting, and the
@@ -260,29 +262,29 @@ Overshoot when the load falls
 
 Lag node left high after enable
   With EN low the bias was off, ``xeaoff`` held ``ea`` at VSS and the lag node floated
-  toward VDD18. At enable ``ea`` had to rise by about 0.8 V, which pushed ``z`` above VDD18,
-  and only the 45 nA sink brought it back, in about 19 us at 100 uA (review of the first
-  circuit). The whole-circuit benches could not set ``ea`` by
-  ``.ic``, because ``xeaoff`` discharged it in the 150 ns before LDO_EN rose. The
-  disabled state described above replaces it.
+  toward VDD18. At enable ``ea`` had to rise by about 0.8 V, which pushed ``z`` above
+  VDD18, and only the 45 nA sink brought it back, in about 19 us at 100 uA (review of
+  the first circuit). The whole-circuit benches could not set ``ea`` by ``.ic``, because
+  ``xeaoff`` discharged it in the 150 ns before LDO_EN rose. The disabled state
+  described above replaces it.
 
 Amplifier tail switched off while disabled
   Switching off the tail, the lag sinks and the lag diode with EN (and keeping the
   reference running) left the mirror's diode side without current. At enable the input
-  device pulled ``ea`` well below its operating point before the mirror conducted, and the lag node
-  was left above its operating point. The amplifier now keeps running while disabled and
-  only its output is switched.
+  device pulled ``ea`` well below its operating point before the mirror conducted, and
+  the lag node was left above its operating point. The amplifier now keeps running while
+  disabled and only its output is switched.
 
 Start-up at light load after a long disable
   With ``ea`` simply floating while disabled it drifted toward VDD18, and the next
   enable at 10 uA drove the pass device to the clamp and overshot by 217 to 230 mV
-  (``ldo_enable`` on that trial block, typical and fast_hot). The slow reset (``xeasink``, ``xzsen``) brings
-  this to the figures in the table above.
+  (``ldo_enable`` on that trial block, typical and fast_hot). The slow reset
+  (``xeasink``, ``xzsen``) brings this to the figures in the table above.
 
 Output floating while disabled
-  With EN low nothing drove VOUT. ``xoutoff`` now pulls it to VSS. A first size of
-  about 55 kohm did not hold 50 mV against the pass device's leakage at fast_hot with
-  VMID at 1.8 V, so it is about 20 kohm.
+  With EN low nothing drove VOUT. ``xoutoff`` now pulls it to VSS. A first size of about
+  55 kohm did not hold 50 mV against the pass device's leakage at fast_hot with VMID at
+  1.8 V, so it is about 20 kohm.
 
 Pass device fully on at enable
   With EN low the amplifier had no tail current, so its output rested near VDD18, and at
