@@ -7,7 +7,7 @@ xcopy nb pg VMID VMID sky130_fd_pr__pfet_01v8_lvt w=6 l=0.75 nf=1 ad=1.74 as=1.7
 
 * transconductor and dropout clamp
 xgm pg ea ts VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32 $ 40 ua below 1.2 v gate at ss, thick oxide lifts ea
-xgmen ts EN tc VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ switch, under 30 mv at 90 ua
+xgmen ts EN tc VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ switch, wide for the clamp current
 xclamp tc nref VSS VSS sky130_fd_pr__nfet_01v8 w=720 l=1 nf=24 ad=108 as=108 pd=750 ps=750 $ 90 x nref, about 3 x the diode current at 1 ma, 2 x at ss
 
 * error amplifier on vdd18
@@ -33,7 +33,8 @@ xz0 zk nref VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=12 nf=1 ad=0.58 as=0.58 pd=4.5
 xz1 zk nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/6 of the copy current, margin at 300 ua
 
 * bias
-* the reference runs whenever vdd18 is up, so the amplifier and the lag node stay biased while en is low
+* the reference runs whenever vdd18 is up, so the amplifier and the lag node stay biased
+* while en is low
 xrbias VDD18 nref VSS sky130_fd_pr__res_high_po w=0.35 l=625 $ 0.58 mohm, about 2.2 ua
 xref nref nref VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32 $ reference of the nref mirrors
 xadapt nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit for the nb mirrors
