@@ -3,13 +3,19 @@ VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all run signoff check test clean
+.PHONY: all layout run signoff check test clean
 
-all: $(BUILD)/burst_ctrl
+all: $(BUILD)/burst_ctrl layout
 
 $(BUILD)/burst_ctrl: rtl/burst_ctrl.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -o $@ $<
+
+# comparator layout from the kit's device generators
+layout: $(BUILD)/layout/comparator.gds
+
+$(BUILD)/layout/comparator.gds: layout/comparator.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/comparator.tcl
 
 $(VENV)/ready: requirements.txt
 	/usr/bin/python3 -m venv $(VENV)

@@ -1,16 +1,15 @@
 .subckt comparator CLK INP INN OUT VDD18 VSS
 
 * clock buffer, the latch clock ckl is the inverse of CLK
-xmb1n ck1 CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load on CLK
-xmb1p ck1 CLK VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ light load on CLK
-xmb2n ck2 ck1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives one inverter
-xmb2p ck2 ck1 VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives one inverter
-* last stage doubled for the tail and four reset gates
-xmb3n ckl ck2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tail and four reset gates
-xmb3p ckl ck2 VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ tail and four reset gates
+xmb1n ck1 CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ first of a taper of two
+xmb1p ck1 CLK VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ first of a taper of two
+xmb2n ck2 ck1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ taper of two
+xmb2p ck2 ck1 VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ taper of two
+xmb3n ckl ck2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ tail, reset gates and wiring
+xmb3p ckl ck2 VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ tail, reset gates and wiring
 
 * tail, minimum length so evaluation starts on the clock edge
-xmt tail ckl VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fast start of evaluation
+xmt tail ckl VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drawn as two halves
 
 * input pair, two halves a side for the common centroid
 xm1a dp INP tail VSS sky130_fd_pr__nfet_01v8 w=6.5 l=0.7 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ area for 3 mV sigma
@@ -19,8 +18,8 @@ xm2a dn reference tail VSS sky130_fd_pr__nfet_01v8 w=6.5 l=0.7 nf=1 ad=1.885 as=
 xm2b dn reference tail VSS sky130_fd_pr__nfet_01v8 w=6.5 l=0.7 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ matched to xm1a
 
 * hysteresis pair, each on the side that lost the last decision
-xmh1 dp y tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l sets the hysteresis
-xmh2 dn x tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xmh1
+xmh1 dp y tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l sets the hysteresis
+xmh2 dn x tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xmh1
 
 * regenerative latch
 xm3 op on dp VSS sky130_fd_pr__nfet_01v8 w=4 l=0.4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ area for its offset share
@@ -35,34 +34,24 @@ xmr3 dp ckl VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.
 xmr4 dn ckl VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ reset in 33 ns
 
 * equal inverters on op and on
-xmip opb op VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light equal load
-xmipp opb op VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ fast rise into the latch
-xmin onb on VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light equal load
-xminp onb on VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ fast rise into the latch
+xmip opb op VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ equal load on op and on
+xmipp opb op VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast rise into the nor latch
+xmin onb on VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ equal load on op and on
+xminp onb on VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast rise into the nor latch
 
 * nor latch, x high once INP was above INN
-xmx1p sx onb VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ stacked, drives the hysteresis gate
-xmx2p x y sx VDD18 sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ stacked, drives the hysteresis gate
+xmx1p sx onb VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ stacked, drives the hysteresis gate
+xmx2p x y sx VDD18 sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ stacked, drives the hysteresis gate
 xmx1n x onb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the hysteresis gate
 xmx2n x y VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the hysteresis gate
-xmy1p sy opb VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ stacked, drives the hysteresis gate
-xmy2p y x sy VDD18 sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ stacked, drives the hysteresis gate
+xmy1p sy opb VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ stacked, drives the hysteresis gate
+xmy2p y x sy VDD18 sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ stacked, drives the hysteresis gate
 xmy1n y opb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the hysteresis gate
 xmy2n y x VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the hysteresis gate
 
 * output driver
 xmon OUT x VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one hd gate input
 xmop OUT x VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one hd gate input
-
-* estimated wire loads
-cwdp dp VSS 1f
-cwdn dn VSS 1f
-cwop op VSS 1f
-cwon on VSS 1f
-cwtail tail VSS 1f
-cwckl ckl VSS 2f
-cwx x VSS 1f
-cwy y VSS 1f
 
 * inn source impedance
 xri1 INN ri1 VSS sky130_fd_pr__res_high_po w=0.35 l=60
