@@ -99,23 +99,23 @@ The first circuit was run whole from a clean clone, meeting every binding row on
    * - V1
      - The offset row was met by the luck of its seeds. Another draw of 20 read 12.9 mV at typical, and the trip-point centre had a sigma of 4.9 mV over 40 samples against the 3 mV budget. The latch NMOS pair (1/0.3 um) contributed about 4 mV at the input and the input pair 2.2 to 3 mV.
      - serious
-     - FIX_V1
+     - The input pair is four devices of 6.5/0.7 um and the latch NMOS pair 4/0.4 um, sized so that the trip-point sigma is at most 3 mV on the schematic at every corner.
      - row ``offset`` (20 seeds at every corner, extracted layout) in ``signoff/kolra.toml`` and ``signoff/comparator.toml``; the 40-sample runs in the comparator's description
    * - V2
      - The LDO's phase margin was tested at 10 uA and 1 mA only. Between them, where the lag zero sat about 7 times below the crossover, it fell to 43.1 degrees at 300 uA (slow_cold).
      - serious
-     - FIX_V2
+     - The fixed tail is 2.4 uA, the lag node's sink takes 1/6 of the copy current, and the pass device is 990 um wide. The lowest margin is 53.6 degrees (300 uA, typical and slow_cold).
      - row ``ldo_stability_sweep`` (at least 50 degrees at 10, 30, 100, 300 uA and 1 mA at every corner)
    * - V3
      - Regulation through the load steps read 41.7 mV at fast_hot and 45.5 mV with VDD18 at 1.62 V. The amplifier slewed from a 0.8 uA tail at light load, and after a falling load only the load and the bleed discharged the output.
      - serious
-     - FIX_V3
+     - The fixed tail of 2.4 uA slews the amplifier three times faster at light load, and a 110 kohm gate pull-up closes the pass device after a falling load.
      - rows ``regulation_budget`` (at most 35 mV at every corner) and ``regulation_vdd18`` (VDD18 at 1.62 and 1.98 V)
    * - V4
      - The whole-circuit benches started with the LDO's lag node near VDD18. It took about 19 us to settle at 100 uA, and VOUT sat about 11 mV low inside some measuring windows.
      - moderate
-     - FIX_V4
-     - COVER_V4
+     - The whole-circuit benches set the amplifier output and the lag node by initial condition at each corner, and the LDO keeps its loop state through the enable synchroniser's start (see L1).
+     - rows ``settled_load_steps``, ``settled_steady`` and ``settled_idle`` (VOUT drift across the settle window at most 1 mV)
    * - V5
      - The comparator's 55 um MIM square on its reference input is larger than the 30 um unit that the PDK's generator draws.
      - moderate
@@ -134,5 +134,45 @@ The first circuit was run whole from a clean clone, meeting every binding row on
    * - V8
      - With EN low the LDO's bleed had no bias, so VOUT floated and its state while disabled was not defined.
      - minor
-     - FIX_V8
-     - COVER_V8
+     - A switch of about 20 kohm pulls VOUT to VSS while EN is low, and the output stays under 50 mV with VMID near 1.8 V at fast_hot.
+     - row ``ldo_disabled_hold`` (``ldo_enable``), ``startup`` with its second enable
+
+Review of the LDO's disabled state
+----------------------------------
+
+Defining the disabled output (V8) and keeping the loop's state through a short disable (V4) changed the LDO's architecture. The change was written down as a plan and reviewed by reading alone, with only the specification, the plan and the change, before it was built into the block. The review's cases and what was done with each are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - With the amplifier output merely released while EN is low, the lag diode keeps sourcing current into the amplifier output and the lag node, which then rise by 76 to over 200 mV within the 150 ns before the LDO is enabled. At 10 uA that lets the pass device deliver about 80 uA at enable.
+     - moderate
+     - The reference keeps running while EN is low, switches cut the amplifier's output from ``ea``, the transconductor's source is opened, and the lag node's sinks are removed. Switching the tail instead, as the review proposed, left the mirror unbiased and pulled ``ea`` down at enable, so it was not kept.
+     - ``load_steps`` prints ``ea_shift_mv`` and ``vout_drift_mv`` (row ``settled_load_steps``)
+   * - L2
+     - A bench whose load draws 1 mA through the 150 ns start loses 150 mV of VOUT before the LDO is enabled.
+     - moderate
+     - None needed. ``load_steps`` and ``steady`` start at 10 uA and ``idle`` with no load, so about 9 mV is lost and recovered before the windows open.
+     - rows ``settled_load_steps``, ``settled_steady``, ``settled_idle``
+   * - L3
+     - A pull-down alone does not discharge the output within a short disable at light load, and the amplifier output drifts meanwhile, so a re-enable meets a precharged output with the pass device driven on.
+     - moderate
+     - A slow reset moves the lag capacitor to a soft-start state during a long disable (the lag node's sinks removed, 35 nA drawn from ``ea``). Without it, start-up at 10 uA overshot by 217 to 230 mV in a trial copy.
+     - rows ``ldo_enable_peak``, ``ldo_reenable_short`` and ``ldo_reenable_long`` (``ldo_enable``, at most 50 mV)
+   * - L4
+     - The planned tests of the disabled output could not fail, because VMID is still 0 V in the first EN-low interval of ``startup`` and a short EN-low phase prints its starting value.
+     - moderate
+     - The hold is an operating point of the LDO alone with EN low, no load and VMID near 1.8 V. At 55 kohm the pull-down gave 66 mV at fast_hot, so it was made about 20 kohm.
+     - row ``ldo_disabled_hold``
+   * - L5
+     - The larger fixed tail and the smaller gate pull-up raise the no-load power towards the 20 uW budget, and the tail alone exceeds the plan's 2 uW share for the LDO's bias.
+     - minor
+     - The no-load power is held to the budget by its own row. The LDO's share is not met and is listed as open.
+     - rows ``quiescent_budget`` and ``ldo_bias``
