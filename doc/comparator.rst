@@ -4,28 +4,41 @@ Comparator
 The comparator is a StrongARM latch with an NMOS input pair, clocked from VDD18. It
 resets while CLK is high and evaluates while CLK is low, so a decision is taken at each
 falling edge. A NOR latch holds the decision until the next falling edge, and OUT (the
-request) is high when INP is below INN. A three-inverter buffer makes the latch clock, the
-inverse of CLK, with sharper edges than the 1 ns edges at the pin.
+request) is high when INP is below INN. A three-stage buffer makes the latch clock ckl,
+the inverse of CLK, with sharper edges than the 1 ns edges at the pin.
 
-The input pair is drawn as two halves a side (w 2 um, l 1.5 um each) for a common-centroid
-layout. By the PDK's matching constants its pair sigma is 2.2 mV.
+The input pair is drawn as two halves a side (w 6.5 um, l 0.7 um each), placed as a
+cross-quad in the layout. The latch NMOS pair (xm3, xm4) is w 4 um, l 0.4 um, because its
+threshold mismatch reaches the input with a gain of about a quarter and dominated the
+offset of the earlier 1/0.3 um pair.
 
-Hysteresis comes from MOS capacitors on the latch outputs (op, on). Each side carries a
-minimum nfet capacitor and a 0.55 um pfet capacitor whose source and drain are driven by
-the NOR latch. The nfet capacitor is active on the side that lost the last decision and
-slows that side. Alone the nfet pair gives 9 to 17 mV from slow_cold to fast_hot. The pfet
-pair acts the other way, mostly at the fast corner, and holds the total between 6.3 and
-7.5 mV at the three corners.
+Hysteresis
+----------
 
-The latch outputs drive two equal minimum inverters, and only these drive the NOR latch.
-A NAND latch loads op and on by its own state and must not be connected to them directly
-(see the design failures).
+Hysteresis comes from a pair of NMOS devices beside the input pair (xmh1, xmh2, w 0.42 um,
+l 3.3 um). Their drains sit on the input pair's drains (dp, dn) and their sources on the
+tail. Their gates are driven crosswise by the NOR latch: the device on dp takes y and the
+device on dn takes x, so the device that is on always sits on the side that lost the last
+decision. While the tail falls, the on device enters triode and adds its channel
+capacitance to its drain, which slows that side and makes the previous decision more
+likely. Its drain current works the other way, but at this length the capacitance wins.
+The length sets the hysteresis, and it was tuned on the extracted netlist (see the
+design failures).
 
-INN reaches the gate of its input device through four divider units (242 kohm) and sees
-6.2 pF of MIM capacitance there. With the 10 kohm outside, this copies the divider's
-source impedance on INP (249 kohm and 6.2 pF). The charge that each evaluation takes from
-the gates and returns in reset then moves both inputs alike, in step and in recovery.
-VREF draws no DC current, so the resistor sets no DC error.
+The hysteresis device that is off adds only its overlap capacitance, and the one that is
+on is the same device in every cycle of a given state. Its own mismatch therefore shifts
+only one trip point, by a small fraction of the hysteresis. Across 20 seeds at typical on
+the schematic the hysteresis spread by 0.22 mV (one sigma), against 2.1 to 2.8 mV for the
+centre of the two trip points.
+
+Kickback
+--------
+
+INN reaches the gate of its input devices through four res_high_po units (242 kohm) and
+sees 30 cap_mim_m3_1 units of 10 x 10 um (6.3 pF) there, the same units as the divider
+places on INP. With the 10 kohm outside, this copies the divider's source impedance, so
+the charge that each evaluation takes from the gates moves both inputs alike, in step and
+in recovery. The schematic lists the 30 units one by one, as the layout draws them.
 
 Ports
 -----
@@ -42,48 +55,117 @@ VSS    ground
 =====  =========  ======================================================
 
 The testbenches force the prior decision through ``.ic`` on the internal nets ``x`` and
-``y`` of the NOR latch, so the layout must label these two nets.
+``y`` of the NOR latch. Both are labelled in the layout's top cell.
+
+Layout
+------
+
+``layout/comparator.tcl`` draws the block with the PDK's device generators in Magic
+(``make layout`` writes ``build/layout/comparator.gds``). ``layout/render.py`` makes the
+picture in ``doc/comparator_layout.png`` from that file, run with ``$PYTHON_EXE``.
+
+The core is mirrored about a vertical axis. dp, op, opb, x and INP lie on the left and
+dn, on, onb, y and INN's side on the right, so every pair of nets sees the same wiring.
+The input pair is a cross-quad in two rows (xm2b beside xm1b below, xm1a beside xm2a
+above), which keeps the common centroid and maps dp onto dn under the mirror. Each matched
+row ends in dummies with all terminals on their own tap ring. The tail is drawn as two
+halves of w 0.75 um, one on each side of the axis, which LVS merges into the schematic's
+w 1.5 um device. Every transistor has its own tap ring, and each PMOS row sits in one well.
+
+Wiring runs in channels between the device rows, with gates on metal 1 stubs up to metal 2
+tracks and drains and sources down to others. Metal 3 risers join the tracks of a net
+between channels. dp, INP, op and y each cross the axis once on a metal 2 track of their
+own, and each pair of crossing tracks lies between two supply tracks, so both see the same
+neighbours. The capacitor array and the four resistors sit below the core.
+
+The clock buffer and the output driver are not mirrored. They load x more than y, which is
+static while the latch decides.
+
+=================================  =============================  ==================
+Item                               Figure                         Command
+=================================  =============================  ==================
+bounding box                       86.0 x 154.3 um (13,263 um2)   ``make layout``, read with KLayout
+Magic DRC in the script            0 rules violated               ``make layout``
+DRC (KLayout deck, Magic)          pass                           ``signoff run signoff/comparator.toml``
+LVS                                match                          ``signoff run signoff/comparator.toml``
+dp / dn, extracted                 15.02 / 15.11 fF               ``signoff extract signoff/comparator.toml comparator``
+op / on, extracted                 14.07 / 14.10 fF               same
+opb / onb, extracted               9.11 / 9.12 fF                 same
+x / y, extracted                   20.2 / 16.0 fF                 same
+=================================  =============================  ==================
+
+The capacitances are the sums of the extracted capacitors on each net.
 
 Results
 -------
 
-Figures are on the schematic, with estimated wire loads. Mismatch rows use the fixed seeds
-of ``signoff sim signoff/kolra.toml comparator_offset --corner CORNER --samples 20``.
-Without mismatch they come from the same command with ``--samples 0``. Trip points are
-relative to VREF at the comparator input. The sigma row is the larger spread of the two
-trip points over the 20 seeds.
+Trip points are relative to VREF at the comparator input. The sigma is that of the centre
+of the two trip points over the seeds. The offset row is met on the extracted layout, and
+the figures below name the netlist that they come from.
 
-=====================================  =============  =============  =============  ============
-Figure                                 typical        slow_cold      fast_hot       Budget
-=====================================  =============  =============  =============  ============
-offset_mv, worst of 20 seeds           10.39          10.28          10.61          at most 12
-trip point sigma over 20 seeds (mV)    5.37           5.43           5.47           at most 3
-hysteresis_mv over 20 seeds            7.12 to 7.68   6.06 to 6.67   5.90 to 6.69   5 to 10
-offset_mv, no mismatch                 0.02           0.05           0.02           
-hysteresis_mv, no mismatch             7.47           6.50           6.30           5 to 10
-decision_ns at 1 mV overdrive          1.17           1.82           0.90           at most 2
-power_uw at 15 MHz                     3.74           2.99           5.30           about 5
-=====================================  =============  =============  =============  ============
+Schematic
+^^^^^^^^^
 
-The worst seed at every corner is seed 13. With ``--samples 5`` at typical the
-worst offset is 8.09 mV (seed 2). decision_ns and power_uw come from ``signoff sim
-signoff/kolra.toml comparator_speed --corner CORNER``. The decision time is the later of
-the rising and the falling output, from the 50% crossing of CLK at the pin to that of OUT,
-each 1 mV past its own trip point. Power is the average from VDD18 over ten clocks with the
-input 1 mV below the lower trip point, so the NOR latch does not toggle.
+These figures come from the schematic of the first sizing, which had the estimated wire
+loads (1 fF a node), a hysteresis device of l 2.42 um and a smaller clock buffer and NOR
+latch. Mismatch rows use ``signoff sim signoff/kolra.toml comparator_offset --corner
+CORNER --samples 20``, the second draw adds ``--seed 2``, and the rows without mismatch
+use ``--samples 0``. decision_ns and power_uw come from ``signoff sim signoff/kolra.toml
+comparator_speed --corner CORNER``.
 
-The offset row is met at all three corners, with at least 1.39 mV of margin. The sigma
-budget of 3 mV is missed by a wide margin. In copies of the schematic with a 10 mV source
-in series with one gate (not kept), a shift on a latch nfet (m3) moved both trip points by
-2.7 mV, and one on a latch pfet by 0.03 mV. By the PDK's constants m3 and m4 have a threshold sigma of 10.6 mV each, which gives
-about 4 mV of input offset, against 2.2 mV from the input pair. Making m3 and m4 w 2 um,
-l 1 um doubled the hysteresis to 16 mV and slowed the slow_cold decision to 6.8 ns, so it
-was not kept. The next step is a longer integration phase before m3 and m4 conduct, or
-wider m3 and m4 at l 0.3 um with the hysteresis tuned again.
+=====================================  ============  ============  ============  ============
+Figure                                 typical       slow_cold     fast_hot      Budget
+=====================================  ============  ============  ============  ============
+offset_mv, worst of 20 seeds           5.89          6.12          5.79          at most 12
+trip point sigma, 20 seeds (mV)        2.75          2.76          2.75          at most 3
+offset_mv, worst of the second draw    5.27                                      at most 12
+trip point sigma, second draw (mV)     2.10                                      at most 3
+hysteresis_mv over 20 seeds            7.37 to 8.31  5.23 to 6.05  7.57 to 8.50  5 to 10
+hysteresis_mv, no mismatch             7.91          5.73          8.07          5 to 10
+decision_ns at 1 mV overdrive          1.29          1.83          0.97          at most 2
+power_uw at 15 MHz                     7.01          5.52          9.85          about 5
+=====================================  ============  ============  ============  ============
 
-The highest upper trip point over the 20 seeds is 13.6 mV above VREF at the comparator
-input (typical), or 16.6 mV at VMID. With the lower trip at 1.461 V, the upper trip stays
-at or below 1.478 V, under the 1.5 V of VIN/2 at 3.0 V.
+The slow_cold speed row was run with a hysteresis device of l 2.38 um, one step before
+the final l 2.42 um of this sizing. The fast_hot speed row and the second draw were run
+in an unpacked copy of the commit that holds this sizing.
+
+Extracted layout
+^^^^^^^^^^^^^^^^
+
+These figures come from the extracted netlist of the final layout, with the sizes in
+``blocks/comparator.sp``. The mismatch rows are the offset row of ``signoff run
+signoff/comparator.toml`` (20 fixed seeds at each corner), whose run logs also give the
+trip points of each seed. The rows without mismatch use ``signoff sim
+signoff/comparator.toml comparator_offset --corner CORNER --samples 0`` (typical through
+``signoff/kolra.toml``, which now simulates the same extracted netlist). decision_ns and
+power_uw come from ``signoff sim signoff/kolra.toml comparator_speed --corner CORNER``.
+
+=====================================  ==============  ==============  ==============  ============
+Figure                                 typical         slow_cold       fast_hot        Budget
+=====================================  ==============  ==============  ==============  ============
+offset_mv, worst of 20 seeds           5.61            5.45            5.69            at most 12
+trip point sigma, 20 seeds (mV)        2.76            2.71            2.76            at most 3
+mean trip point centre (mV)            -0.84           -0.70           -0.95
+hysteresis_mv over 20 seeds            7.05 to 8.25    4.54 to 5.57    9.61 to 10.91   5 to 10
+hysteresis_mv, no mismatch             7.56            4.98            10.20           5 to 10
+offset_mv, no mismatch                 0.49            0.36            0.58
+decision_ns at 1 mV overdrive          1.81            2.64            1.49            at most 2
+power_uw at 15 MHz                     11.55           9.13            16.30           about 5
+=====================================  ==============  ==============  ==============  ============
+
+The offset row is met at every corner with more than 6 mV of margin. The hysteresis
+spreads by a factor of about 2 from slow_cold to fast_hot on the extracted netlist,
+against 1.4 on the schematic, so it falls just below 5 mV at slow_cold and just above
+10 mV at fast_hot. The highest upper trip point, 8.65 mV above VREF at the comparator
+input (fast_hot), is 10.5 mV at VMID, so the upper trip stays near 1.471 V, under the
+1.5 V of VIN/2 at 3.0 V.
+
+The decision time at slow_cold and the power at every corner miss their budgets. Both
+come from the wiring of the channel-routed layout, which adds 10 to 20 fF to each latch
+node against the 1 fF estimated for the schematic, and from the wider clock buffer,
+inverters and NOR latch that this wiring required. The full run of ``signoff run
+signoff/comparator.toml -j 3`` took 30.7 minutes of wall time and 90 minutes of CPU.
 
 Testbenches
 -----------
@@ -96,60 +178,93 @@ The step of each transient is at most 20 ps, with ``reltol`` 1e-4, because
 the decision turns on tenths of a millivolt. ``passes`` repeats the whole search.
 
 ``comparator_speed`` finds both trip points in the same way over 10 steps, then runs one
-transient 1 mV past each.
+transient 1 mV past each. The decision time is the later of the rising and the falling
+output, from the 50% crossing of CLK at the pin to that of OUT. Power is the average from
+VDD18 over ten clocks with the input 1 mV below the lower trip point, so the NOR latch
+does not toggle.
+
+In ``signoff/comparator.toml`` only the comparator is a cell, so the divider comes in
+through the configuration's ``[spice] include`` as its schematic, and the deck is the same
+as in ``signoff/kolra.toml``. The run folders hold the extracted netlist in
+``cells.spice`` and the divider's file in the header.
 
 Mismatch across reset
 ^^^^^^^^^^^^^^^^^^^^^
 
 ``reset`` parses the deck again, so each bisection step could draw new mismatch. This was
 checked with ``signoff sim signoff/kolra.toml comparator_offset --corner typical
---samples 2 --at passes=2``, which repeats the whole search within each run. Seed 1 gave
-trip points of -7.3755 and +0.1099 mV in both passes, and seed 2 gave -11.6528 and
--4.5337 mV in both passes, identical to every printed digit. The offsets of the two seeds
-differ (3.63 and 8.09 mV), so mismatch is on, and seed 2 gives 8.09 mV again in the
-separate 5-seed and 20-seed runs. Each step of a search therefore tests the same
-comparator.
+--samples 2 --at passes=2`` on an earlier design, which repeats the whole search within
+each run. Each seed gave the same trip points in both passes, to every printed digit, and
+the two seeds differed, so each step of a search tests the same comparator.
 
-Not run
--------
+Planted fault
+-------------
 
-No ``.noise`` of the input pair was run. The crossings of the specification's ranges
-(slow and hot, fast and cold) were not run. The layout does not exist yet, so every figure is schematic.
+``tests/cases/faults/comparator_dp_riser_open.patch`` drops the channel c3 track from the
+dp riser in the layout script, which leaves the drains of xmr3 and xmr4 off dp and dn.
+``signoff/comparator.toml`` lists it as a fault that LVS must catch.
 
 Design failures
 ---------------
 
-Hysteresis of the opposite sign
-  The first hysteresis pair was two long nfets (w 0.42 um, l 8 um) with their gates on the
-  inputs, switched onto the latch's internal nodes by the NOR latch. The output toggled
-  every clock at ±2 mV. When the tail falls, the long channel draws much of its charge
-  from the drain node and slows the side that it should speed up. MOS capacitors on op and
-  on replaced them.
+Figures in this section that name no command come from design-time copies of
+``comparator_offset`` that were not kept. The first item used one decision per bisection
+step over 8 steps, and the second item's last sentence three decisions over 9 steps.
 
-Hysteresis from the NAND latch
-  With a NAND latch on op and on and no hysteresis devices, the hysteresis was 28 to
-  53 mV, depending on the testbench. Each NAND input loads its node by a different gate capacitance in each state of
-  the latch. Two equal inverters now isolate op and on, and a NOR latch follows them,
-  which left under 2 mV in the same reference-ramp transient (its resolution is 1.3 mV).
+Hysteresis of either sign
+  With input halves of w 4 um, l 1.5 um and the pair's gates the other way round (the
+  device on dp driven by x), the drain
+  current and the channel capacitance of the on device pulled in opposite directions. The
+  hysteresis went from +48 mV at l 2 um through zero near l 3.4 um to -40 mV at l 6 um,
+  and at l 2.8 um it read -3, 15.7 and 25.5 mV at slow_cold, typical and fast_hot. Driving
+  the gates crosswise lets the capacitance set the sign at every length.
 
 Hysteresis spread over the corners
-  A minimum nfet capacitor pair alone gave 9.4, 12.9 and 17.3 mV at slow_cold, typical
-  and fast_hot, and a pfet pair alone (w 1.68 um, read with a 0.1 ns step) 0.7 to 22 mV. The two together, the pfet pair
-  switched the other way, give 6.3 to 7.5 mV.
+  With input halves of w 8 um, l 0.5 um the crosswise pair gave 3.2 to 6.6 mV from
+  slow_cold to fast_hot on the schematic (``signoff sim signoff/kolra.toml
+  comparator_offset --corner CORNER --samples 0``). Longer input devices flattened it, and
+  l 0.7 um gave 5.7 to 8.1 mV in the same runs. From l 0.8 um the fast corner fell below
+  typical, and at l 1 um it changed sign. A PMOS
+  pair from VDD18 drew static current through the input device once both drains had
+  fallen, and a pair from VSS drew it during reset, so both were dropped.
 
-Offset from kickback recovery
-  With INN behind the bench's 10 kohm and INP behind the divider's 249 kohm, the trip
-  points were centred 2.7 mV below VREF in a 17 us transient with a slow reference ramp
-  (a design-time testbench that was not kept). The charge taken from the gates at each
-  evaluation is returned in reset, but INN recovers within a clock and INP does not, so
-  INP is about Q/2C high when the next decision is taken. The internal 242 kohm on INN matches the two source impedances. The offset
-  without mismatch fell below 0.4 mV, and is 0.02 mV at typical in the final design.
+Offset from unequal wiring
+  The first layout placed every device in one row with shared channels, and the input
+  pair as ABBA. dp and dn differed by 0.8 fF, op and on by 1 fF, and op coupled to x by
+  4.6 fF against 0.5 fF from on (``signoff extract signoff/comparator.toml comparator``).
+  In ``signoff sim signoff/comparator.toml comparator_offset --corner typical --samples 0``
+  the extracted comparator never changed its decision inside the ±30 mV search range. The
+  mirrored layout with the cross-quad replaced it.
 
-Trip points that depend on the time step
-  With a 0.1 ns step the nfet capacitor pair read 19.5 mV of hysteresis at typical. With
-  20 ps it read 12.4 mV, with 10 ps 12.6 mV, and with 20 ps and ``reltol`` 1e-4 12.9 mV.
-  The testbenches now bound the step to 20 ps with ``reltol`` 1e-4.
+Crossing tracks with one-sided neighbours
+  The first crossing tracks of dp and dn lay between a VSS track and each other, so only
+  dn's ran beside VSS, and dn carried 3.2 fF more than dp. Each pair of crossing tracks
+  now has a supply track on both sides.
 
-Offset sigma above budget
-  The trip points spread by 5.37 mV (one sigma) at typical against the 3 mV budget. The
-  cause and the fixes tried are under Results, and the item is open.
+Wiring capacitance on the latch nodes
+  With the risers in a zone beside the core, dp and dn carried 27 fF of wiring. The
+  hysteresis on the extracted netlist fell to -2.9 mV at typical, and the slow_cold
+  decision took 5.3 ns in a configuration that added ``comparator_speed`` to
+  ``signoff/comparator.toml`` (not kept). The risers now stand between the devices,
+  which brought dp and dn to 15 fF and op and on to 14 fF, and l of the hysteresis pair
+  went from 2.42 to 3.3 um to restore the hysteresis on the extracted netlist.
+
+Decision time after extraction
+  With the clock buffer, the op and on inverters and the NOR latch of the first sizing,
+  the extracted comparator took 3.05 ns at slow_cold, in the same configuration with
+  ``comparator_speed`` added. Doubling the buffer, widening the inverters to w 0.64 and
+  2 um and the NOR latch PMOS to w 2.52 um brought it to 2.64 ns. The budget of 2 ns is
+  still missed, and the item is open. A more compact placement, with the clock buffer
+  beside the latch and shorter tracks, is the next step for both speed and power.
+
+Shorted gate stubs
+  In the channel under the logic PMOS row the gate stubs of the row below once reached a
+  track above the drain stubs of the row above, and the two sets of stubs share x
+  positions. opb and onb were shorted to VDD18. Gates and drains of one net now use two
+  tracks, gates below and drains above.
+
+Capacitor array in columns
+  The generator joins the units of a cap_mim_m3_1 array within each column only, and LVS
+  counted five capacitors (parallel ones as one) where the schematic has one. Metal 4
+  bars join the top plates along the top edge and the bottom plates along the bottom
+  edge.
