@@ -46,7 +46,7 @@ repeat $&passes
     set low = -0.03
     set high = 0.03
 
-    * three decisions a step, the state can flip only once at a static input
+    * two decisions a step, the state can flip only once at a static input
     repeat 12
       let middle = ($low + $high) / 2
       let source = (1.2 + middle) / $ratio
@@ -54,7 +54,7 @@ repeat $&passes
       set source = "$&source"
       alterparam vmid = $source
       reset
-      tran 0.02n 200n
+      tran 0.02n 130n
       let last = v(out)[length(v(out)) - 1]
       if last > 0.9
         set low = $middle

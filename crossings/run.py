@@ -76,6 +76,10 @@ def simulate(bench, names, jobs):
     return " ".join(command), result.returncode, result.stdout + result.stderr
 
 
+def missed(rows):
+    return [row for row in rows if row.split(",")[1].strip().startswith("missed")]
+
+
 def number(value):
     if isinstance(value, str):
         return value
@@ -129,6 +133,9 @@ def render(crossing_corners, results):
         if rows:
             out += ["", "Rows of ``signoff/kolra.toml`` on these figures, as signoff printed them:", ""]
             out += [f"- {row}" for row in rows]
+    misses = [row for bench in BENCHES for row in missed(results[bench][3])]
+    out += ["", "Rows missed at the crossings", "----------------------------", ""]
+    out += [f"- {row}" for row in misses] if misses else ["None."]
     out += ["", "Failed runs", "-----------", ""]
     if failed:
         out += [f"- ``{bench}``" for bench in failed]
@@ -153,8 +160,8 @@ def main():
             runs, rows = parse_output(text, bench, wanted)
         except ValueError as problem:
             error = str(problem)
-        if status != 0 and error is None:
-            error = "signoff sim reported a failure, see build/crossings/" + bench + ".log"
+        if status != 0 and error is None and not missed(rows):
+            error = "signoff sim exited with a failure and no missed row, see build/crossings/" + bench + ".log"
         results[bench] = (command, status, runs, rows, error)
         print(f"{bench}: {'failed, ' + error if error else 'done'}", flush=True)
 

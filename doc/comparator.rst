@@ -172,8 +172,13 @@ Testbenches
 
 ``comparator_offset`` feeds INP from the divider and a VMID source, and INN from 1.2 V
 through 10 kohm. Each trip point is found by bisecting VMID with ``alterparam`` and
-``reset`` over 12 steps of three clocks (72 clocks in all), from -30 to +30 mV at the input
+``reset`` over 12 steps of two clocks (24 decisions in all), from -30 to +30 mV at the input
 in 15 uV. A trip point at the edge of that range prints an error, which voids the run.
+Each step ends after the second decision. Three decisions a step, as first used, gave the
+same offsets and hysteresis within 0.03 mV for three seeds at typical on the extracted
+netlist (``signoff sim signoff/kolra.toml comparator_offset --corner typical --samples 3``
+with each length), while one decision a step read the hysteresis about 4.5 mV high (11.7 to 12.1 mV against
+7.4 to 7.7 mV), so the first decision after the operating point is never used alone.
 The step of each transient is at most 20 ps, with ``reltol`` 1e-4, because
 the decision turns on tenths of a millivolt. ``passes`` repeats the whole search.
 

@@ -49,3 +49,12 @@ def test_failed_bench_is_listed():
     assert "divider_ratio" not in failed
     assert "comparator_speed" in failed
     assert "0.7555" in text
+
+
+def test_missed_rows_are_told_apart():
+    import run
+
+    rows = ["row switch_s1, missed: 37.4813 ohm (at most 30) at slow_hot; 6 values from 20.48 to 37.481, 2 outside",
+            "row divider_tracking, met on the schematic: 0.3917 % (at most 2) at fast_cold"]
+    assert run.missed(rows) == rows[:1]
+    assert run.missed(list(reversed(rows))) == rows[:1]
