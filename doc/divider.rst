@@ -41,7 +41,15 @@ current_ua           0.86     0.80       0.94      under 1
 ===================  =======  =========  ========  ==================
 
 The DC ratio is 0.06% below 1.2/1.46, which puts the lower trip point at 1.461 V.
-Mismatch was not run on this testbench.
+Mismatch was not run on this testbench. The table above was taken with the schematic
+comparator. The rows ``divider_tracking`` and ``divider_current`` now run with the
+extracted comparator on VFB.
+
+At the crossing with slow transistors and low-resistance passives (``slow_passives_low``
+in ``doc/crossings.rst``) the string draws 1.07 uA, above the plan's 1 uA. The current
+follows the resistors alone, so the miss is listed as open. Longer units would lower it,
+but the comparator's four units on INN must then change with them to keep the kickback
+common mode.
 
 Design failures
 ---------------

@@ -97,7 +97,13 @@ energy_pj                  27.1       28.2
 At slow process and 85 C the switches are 37.5 ohm (S1), 34.5 ohm (S2 and
 S3) and 31.5 ohm (S4) (``switch_ron --corner slow_cold --at temp=85 --at
 vdd=3.0``). The 30 ohm budget is set at the slow corner and is met there, but
-the output resistance has only 5% margin to 100 ohm at this crossing.
+the output resistance has only 5% margin to 100 ohm at this crossing. The same
+figures at every crossing of the ranges are in ``doc/crossings.rst`` (``make
+crossings``), and the switches' misses there are listed as open in
+``signoff/pending``. Wider switches add gate charge in proportion, and the
+energy per grant at 3.3 V is already 34.5 pJ at fast_hot against its 35 pJ
+budget (row ``grant_energy``, ``clock_gen`` with VMID held at 1.46 V), so they
+were not widened.
 
 Design failures
 ---------------
@@ -125,4 +131,6 @@ Not run
 -------
 
 Mismatch samples, layout and extraction were not run. The bottom-plate load is
-an estimate. The ss, 85 C case is not a locked corner and has no row.
+an estimate. The switches' on-resistance, the stage's output resistance and the
+energy per grant have rows at the locked corners (``switch_s1``, ``switch_s2``,
+``switch_s4``, ``stage_resistance`` and ``grant_energy``).
