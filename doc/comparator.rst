@@ -147,14 +147,19 @@ Figure                                 typical         slow_cold       fast_hot 
 offset_mv, worst of 20 seeds           5.61            5.45            5.69            at most 12
 trip point sigma, 20 seeds (mV)        2.76            2.71            2.76            at most 3
 mean trip point centre (mV)            -0.84           -0.70           -0.95
-hysteresis_mv over 20 seeds            7.05 to 8.25    4.54 to 5.57    9.61 to 10.91   5 to 10
+hysteresis_mv over 20 seeds            7.08 to 8.26    4.56 to 5.58    9.62 to 10.93   5 to 10
 hysteresis_mv, no mismatch             7.56            4.98            10.20           5 to 10
 offset_mv, no mismatch                 0.49            0.36            0.58
 decision_ns at 1 mV overdrive          1.81            2.64            1.49            at most 2
 power_uw at 15 MHz                     11.55           9.13            16.30           about 5
 =====================================  ==============  ==============  ==============  ============
 
-The offset row is met at every corner with more than 6 mV of margin. The hysteresis
+The hysteresis range and the worst offset were taken again with the two-decision search
+in the run of ``make test`` from a clean clone (rows ``offset`` and
+``comparator_hysteresis`` of ``signoff/kolra.toml``, read from the run logs of its 60
+samples). The worst offset is 5.69 mV in both searches. The sigma and the mean centre
+are from the three-decision search. The offset row is met at every corner with more than
+6 mV of margin. The hysteresis
 spreads by a factor of about 2 from slow_cold to fast_hot on the extracted netlist,
 against 1.4 on the schematic, so it falls just below 5 mV at slow_cold and just above
 10 mV at fast_hot. The highest upper trip point, 8.65 mV above VREF at the comparator

@@ -130,7 +130,7 @@ The first circuit was run whole from a clean clone, meeting every binding row on
      - The hysteresis came from two opposing MOS capacitors on the latch outputs, balanced against each other, and extraction moves that balance.
      - serious
      - A small pair beside the input pair, with its drains on the input pair's drains and its gates driven by the latched decision, sets the hysteresis.
-     - row ``comparator_hysteresis`` (5 to 10 mV, 20 seeds at every corner, extracted layout)
+     - row ``comparator_hysteresis`` (5 to 10 mV, 20 seeds at every corner, extracted layout), met at typical and missed at slow_cold (4.56 mV) and fast_hot (10.93 mV), so it is listed as open
    * - V8
      - With EN low the LDO's bleed had no bias, so VOUT floated and its state while disabled was not defined.
      - minor
