@@ -174,5 +174,5 @@ Defining the disabled output (V8) and keeping the loop's state through a short d
    * - L5
      - The larger fixed tail and the smaller gate pull-up raise the no-load power towards the 20 uW budget, and the tail alone exceeds the plan's 2 uW share for the LDO's bias.
      - minor
-     - The no-load power is held to the budget by its own row. The LDO's share is not met and is listed as open.
+     - The no-load power has its own row against the budget. With the drawn comparator it reads 26.6 uW at typical, so that row and the LDO's share are both missed and listed as open.
      - rows ``quiescent_budget`` and ``ldo_bias``
