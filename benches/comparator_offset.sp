@@ -21,7 +21,7 @@ xcmp clk inp inn out vdd18 0 comparator
 * one hd gate input and a short wire
 cout out 0 5f
 
-* a decision turns on tenths of a millivolt, so steps are bounded to 20 ps
+* a decision turns on tenths of a millivolt, so the step is held to 0.1 ns under a tight reltol
 .option reltol=1e-4
 
 * prior decision, held only through the operating point (prior=1 is a request)
@@ -54,7 +54,7 @@ repeat $&passes
       set source = "$&source"
       alterparam vmid = $source
       reset
-      tran 0.02n 130n
+      tran 0.1n 130n
       let last = v(out)[length(v(out)) - 1]
       if last > 0.9
         set low = $middle

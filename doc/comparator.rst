@@ -184,8 +184,13 @@ same offsets and hysteresis within 0.03 mV for three seeds at typical on the ext
 netlist (``signoff sim signoff/kolra.toml comparator_offset --corner typical --samples 3``
 with each length), while one decision a step read the hysteresis about 4.5 mV high (11.7 to 12.1 mV against
 7.4 to 7.7 mV), so the first decision after the operating point is never used alone.
-The step of each transient is at most 20 ps, with ``reltol`` 1e-4, because
-the decision turns on tenths of a millivolt. ``passes`` repeats the whole search.
+The step of each transient is at most 0.1 ns, with ``reltol`` 1e-4, because
+the decision turns on tenths of a millivolt. A step of at most 20 ps, as first used, gave
+the same offsets and hysteresis within 0.015 mV (one step of the search) for seeds 1 to 9
+at fast_hot on the extracted netlist (``signoff sim signoff/comparator.toml
+comparator_offset --corner fast_hot --samples 9``, against the same seeds of the
+clean-clone run of commit 38420df) in a third of the time. ``passes`` repeats the whole
+search.
 
 ``comparator_speed`` finds both trip points in the same way over 10 steps, then runs one
 transient 1 mV past each. The decision time is the later of the rising and the falling
