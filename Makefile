@@ -2,8 +2,9 @@ BUILD := build
 VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFFS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 
-.PHONY: all layout run crossings signoff check test clean
+.PHONY: all layout run crossings signoff check test clean $(SIGNOFFS)
 
 all: $(BUILD)/burst_ctrl layout
 
@@ -30,8 +31,12 @@ run: all
 crossings: all $(VENV)/ready
 	$(PYTHON) crossings/run.py --jobs 2
 
+# the configurations side by side, each printed whole when it ends
 signoff: all
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@$(MAKE) --no-print-directory -j $(words $(CONFIGS)) -O $(SIGNOFFS)
+
+$(SIGNOFFS): signoff-%:
+	signoff run signoff/$*.toml
 
 check: all $(VENV)/ready
 	$(PYTHON) -m pytest -q tests

@@ -43,6 +43,7 @@ repeat $&passes
   set prior = 0
   repeat 2
     alterparam prior = $prior
+    reset
     set low = -0.03
     set high = 0.03
 
@@ -52,8 +53,7 @@ repeat $&passes
       let source = (1.2 + middle) / $ratio
       set middle = "$&middle"
       set source = "$&source"
-      alterparam vmid = $source
-      reset
+      alter vmid dc = $source
       tran 0.1n 130n
       let last = v(out)[length(v(out)) - 1]
       if last > 0.9

@@ -1,5 +1,8 @@
 * whole-circuit fixture
 
+* klu reads the same figures as the default solver here, in less time
+.option klu
+
 * supplies, the controller's apart so that the analog blocks can be counted alone
 vin vin 0 {vdd}
 vdd18 vdd18 0 {vdd18}

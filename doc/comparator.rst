@@ -176,9 +176,9 @@ Testbenches
 -----------
 
 ``comparator_offset`` feeds INP from the divider and a VMID source, and INN from 1.2 V
-through 10 kohm. Each trip point is found by bisecting VMID with ``alterparam`` and
-``reset`` over 12 steps of two clocks (24 decisions in all), from -30 to +30 mV at the input
-in 15 uV. A trip point at the edge of that range prints an error, which voids the run.
+through 10 kohm. Each trip point is found by bisecting VMID with ``alter`` over 12 steps
+of two clocks (24 decisions in all), from -30 to +30 mV at the input in 15 uV. The prior
+decision is set with ``alterparam`` and one ``reset`` before each search. A trip point at the edge of that range prints an error, which voids the run.
 Each step ends after the second decision. Three decisions a step, as first used, gave the
 same offsets and hysteresis within 0.03 mV for three seeds at typical on the extracted
 netlist (``signoff sim signoff/kolra.toml comparator_offset --corner typical --samples 3``
@@ -189,10 +189,14 @@ the decision turns on tenths of a millivolt. A step of at most 20 ps, as first u
 the same offsets and hysteresis within 0.015 mV (one step of the search) for seeds 1 to 9
 at fast_hot on the extracted netlist (``signoff sim signoff/comparator.toml
 comparator_offset --corner fast_hot --samples 9``, against the same seeds of the
-clean-clone run of commit 38420df) in a third of the time. ``passes`` repeats the whole
+clean-clone run of commit 38420df) in a third of the time. Setting VMID with ``alter``
+in place of ``alterparam`` and a ``reset`` at every step gave the same offsets and
+hysteresis to every printed digit for seeds 1 to 3 at fast_hot in the same command with
+``--samples 3``, in about three quarters of the time. ``passes`` repeats the whole
 search.
 
-``comparator_speed`` finds both trip points in the same way over 10 steps, then runs one
+``comparator_speed`` finds both trip points by the same bisection over 10 steps, with a
+``reset`` at each step, then runs one
 transient 1 mV past each. The decision time is the later of the rising and the falling
 output, from the 50% crossing of CLK at the pin to that of OUT. Power is the average from
 VDD18 over ten clocks with the input 1 mV below the lower trip point, so the NOR latch
@@ -206,11 +210,11 @@ as in ``signoff/kolra.toml``. The run folders hold the extracted netlist in
 Mismatch across reset
 ^^^^^^^^^^^^^^^^^^^^^
 
-``reset`` parses the deck again, so each bisection step could draw new mismatch. This was
+``reset`` parses the deck again, so each search could draw new mismatch. This was
 checked with ``signoff sim signoff/kolra.toml comparator_offset --corner typical
 --samples 2 --at passes=2`` on an earlier design, which repeats the whole search within
 each run. Each seed gave the same trip points in both passes, to every printed digit, and
-the two seeds differed, so each step of a search tests the same comparator.
+the two seeds differed, so both searches test the same comparator.
 
 Planted fault
 -------------
