@@ -101,9 +101,38 @@ the output resistance has only 5% margin to 100 ohm at this crossing. The same
 figures at every crossing of the ranges are in ``doc/crossings.rst`` (``make
 crossings``), and the switches' misses there are listed as open in
 ``signoff/pending``. Wider switches add gate charge in proportion, and the
-energy per grant at 3.3 V is already 34.5 pJ at fast_hot against its 35 pJ
-budget (row ``grant_energy``, ``clock_gen`` with VMID held at 1.46 V), so they
-were not widened.
+energy per grant at 3.3 V is already 34.4 pJ at fast_hot against its 35 pJ
+budget (row ``grant_energy`` in the clean-clone run of commit 38420df). Three
+attempts at the slow and hot crossing are recorded below. Each left the energy
+per grant over 35 pJ at fast_hot, so the switches keep their sizes and the
+crossing stays open.
+
+At fixed gate swing the on-resistance of a switch falls as 1/W while its gate
+charge grows as W. S1 needs 25% more width at the slow and hot crossing, S2 and
+S3 15% and S4 5%. With about 21 pJ of the energy per grant in the four gates,
+that is about 3 pJ more, against 0.6 pJ of margin at fast_hot.
+
+The attempts were made on the schematic with ``signoff sim signoff/kolra.toml
+clock_gen --corner typical,slow_cold,fast_hot --at vdd=3.3`` (all three
+attempts) and ``--at`` each supply pair (the first). The on-resistance at
+slow_hot scales from ``switch_ron`` (37.5, 34.5 and 31.5 ohm at the present
+widths) as 1/W.
+
+=======  ===================================  ================  ==================
+Attempt  Change                               S1, S2, S4 (ohm)  grant_energy (pJ)
+                                              at slow_hot       typical / fast_hot
+=======  ===================================  ================  ==================
+present  S1 240, S2 and S3 300, S4 90 um      37.5, 34.5, 31.5  33.4 / 34.4
+1        S1 300, S2 and S3 345, S4 100 um     30.0, 30.0, 28.4  35.7 / 36.9
+2        S1 300 um alone                      30.0, 34.5, 31.5  34.3 / 35.4
+3        as 1, with the last driver stage of  30.0, 30.0, 28.4  33.6 / 35.6
+         G1, G2 and G3 at three quarters
+=======  ===================================  ================  ==================
+
+The smaller last stages of the third attempt kept the dead time at 1.9 ns or
+more and saved about 1.3 pJ, not enough. S1 at 300 um with only its own driver
+at three quarters read 35.02 pJ at fast_hot, with S2, S3 and S4 still over
+30 ohm at the crossing.
 
 Design failures
 ---------------
