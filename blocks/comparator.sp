@@ -1,25 +1,21 @@
 .subckt comparator CLK INP INN OUT VDD18 VSS
 
 * clock buffer, the latch clock ckl is the inverse of CLK
-xmb1n ck1 CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ first of a taper of two
-xmb1p ck1 CLK VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ first of a taper of two
-xmb2n ck2 ck1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ taper of two
-xmb2p ck2 ck1 VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ taper of two
-xmb3n ckl ck2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ tail, reset gates and wiring
-xmb3p ckl ck2 VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ tail, reset gates and wiring
+xmbn ckl CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one stage, little crowbar on the 1 ns pin edge
+xmbp ckl CLK VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ skewed high so ckl rises early in the falling edge
 
 * tail, minimum length so evaluation starts on the clock edge
-xmt tail ckl VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drawn as two halves
+xmt tail ckl VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drawn as two halves, discharges the latch in time
 
 * input pair, two halves a side for the common centroid
-xm1a dp INP tail VSS sky130_fd_pr__nfet_01v8 w=6.5 l=0.7 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ area for 3 mV sigma
-xm1b dp INP tail VSS sky130_fd_pr__nfet_01v8 w=6.5 l=0.7 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ area for 3 mV sigma
-xm2a dn reference tail VSS sky130_fd_pr__nfet_01v8 w=6.5 l=0.7 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ matched to xm1a
-xm2b dn reference tail VSS sky130_fd_pr__nfet_01v8 w=6.5 l=0.7 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ matched to xm1a
+xm1a dp INP tail VSS sky130_fd_pr__nfet_01v8 w=6.5 l=1 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ area for 3 mV sigma, length flattens the hysteresis over the corners
+xm1b dp INP tail VSS sky130_fd_pr__nfet_01v8 w=6.5 l=1 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ area for 3 mV sigma, length flattens the hysteresis over the corners
+xm2a dn reference tail VSS sky130_fd_pr__nfet_01v8 w=6.5 l=1 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ matched to xm1a
+xm2b dn reference tail VSS sky130_fd_pr__nfet_01v8 w=6.5 l=1 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ matched to xm1a
 
 * hysteresis pair, each on the side that lost the last decision
-xmh1 dp y tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l sets the hysteresis
-xmh2 dn x tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xmh1
+xmh1 dp y tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.95 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l sets the hysteresis
+xmh2 dn x tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.95 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xmh1
 
 * regenerative latch
 xm3 op on dp VSS sky130_fd_pr__nfet_01v8 w=4 l=0.4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ area for its offset share
@@ -35,23 +31,23 @@ xmr4 dn ckl VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.
 
 * equal inverters on op and on
 xmip opb op VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ equal load on op and on
-xmipp opb op VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast rise into the nor latch
+xmipp opb op VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast rise into the latch
 xmin onb on VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ equal load on op and on
-xminp onb on VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast rise into the nor latch
+xminp onb on VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast rise into the latch
 
-* nor latch, x high once INP was above INN
-xmx1p sx onb VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ stacked, drives the hysteresis gate
-xmx2p x y sx VDD18 sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ stacked, drives the hysteresis gate
-xmx1n x onb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the hysteresis gate
-xmx2n x y VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the hysteresis gate
-xmy1p sy opb VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ stacked, drives the hysteresis gate
-xmy2p y x sy VDD18 sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ stacked, drives the hysteresis gate
-xmy1n y opb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the hysteresis gate
-xmy2n y x VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the hysteresis gate
+* set-reset latch, x high once INP was above INN
+xmxp x op VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ sets x in one stage from op
+xmyp y on VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ sets y in one stage from on
+xmx1n x onb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clears x, drives the hysteresis gate
+xmy1n y opb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clears y, drives the hysteresis gate
+xmx2p x y VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, weak against xmx1n
+xmx2n x y VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, weak against xmxp
+xmy2p y x VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, weak against xmy1n
+xmy2n y x VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, weak against xmyp
 
 * output driver
-xmon OUT x VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one hd gate input
-xmop OUT x VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one hd gate input
+xmon OUT x VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one hd gate input and its wire
+xmop OUT x VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ one hd gate input and its wire
 
 * inn source impedance
 xri1 INN ri1 VSS sky130_fd_pr__res_high_po w=0.35 l=60

@@ -56,13 +56,13 @@ set channels {
     c2 {INP VSS tail dp op}
     c3 {ckl on y VDD18.s Xop Xon VDD18 op dp}
     c4 {on ckl opb VSS y}
-    c5 {op opb.g x VDD18.s Xy Xx VDD18 opb sy y}
-    c6 {op opb x ckl ck1 ck2 VSS OUT}
-    c7 {CLK ck1.g ck2.g x.g ck1 VDD18 ck2 ckl OUT}
-    c8 {CLK ck1 ck2 x}
+    c5 {op opb.g x VDD18.s Xy Xx VDD18 opb y}
+    c6 {op x ckl VSS OUT}
+    c7 {CLK x.g VDD18 ckl OUT}
+    c8 {CLK x}
 }
 set self {VSS VDD18 tail ckl}
-set single {CLK ck1 ck2 OUT ck1.g ck2.g x.g}
+set single {CLK OUT x.g}
 
 proc net {track} {
     return [lindex [split $track .] 0]
@@ -72,18 +72,18 @@ proc net {track} {
 # (left name, right name, w, l, inner, outer, gate); "-" marks a dummy
 set rows {
     r1 nfet {
-        xm2b xm1b 6.5 0.7 tail dn reference
-        dl1 dr1 6.5 0.7 - - -
+        xm2b xm1b 6.5 1 tail dn reference
+        dl1 dr1 6.5 1 - - -
     }
     r2 nfet {
-        xm1a xm2a 6.5 0.7 tail dp INP
-        dl2 dr2 6.5 0.7 - - -
+        xm1a xm2a 6.5 1 tail dp INP
+        dl2 dr2 6.5 1 - - -
     }
     r3 nfet {
-        xmta xmtb 0.75 0.15 tail VSS ckl
+        xmta xmtb 1.5 0.15 tail VSS ckl
         xm3 xm4 4 0.4 dp op on
         dl3 dr3 4 0.4 - - -
-        xmh1 xmh2 0.42 3.3 dp tail y
+        xmh1 xmh2 0.42 2.95 dp tail y
     }
     r4 pfet {
         xm5 xm6 1 0.3 op VDD18 on
@@ -93,27 +93,23 @@ set rows {
     r5 nfet {
         xmip xmin 0.64 0.15 opb VSS op
         xmy1n xmx1n 0.84 0.15 y VSS opb.g
-        xmy2n xmx2n 0.84 0.15 y VSS x
+        xmy2n xmx2n 0.42 0.15 y VSS x
     }
     r6 pfet {
         xmipp xminp 2 0.15 opb VDD18 op
-        xmy1p xmx1p 2.52 0.15 sy VDD18 opb
-        xmy2p xmx2p 2.52 0.15 y sy x
+        xmxp xmyp 2.52 0.15 x VDD18 op
+        xmy2p xmx2p 0.42 0.15 y VDD18 x
     }
 }
 
 # clock buffer and output driver, not mirrored (x, name, w, l, left, right, gate)
 set r7 {
-    -5.0 xmon 0.42 0.15 VSS OUT x.g
-    -1.2 xmb1n 0.84 0.15 VSS ck1 CLK
-    1.2 xmb2n 0.84 0.15 VSS ck2 ck1.g
-    3.6 xmb3n 1.68 0.15 VSS ckl ck2.g
+    -5.0 xmon 0.84 0.15 VSS OUT x.g
+    3.6 xmbn 1 0.15 VSS ckl CLK
 }
 set r8 {
-    -5.0 xmop 0.84 0.15 VDD18 OUT x
-    -1.2 xmb1p 1.68 0.15 VDD18 ck1 CLK
-    1.2 xmb2p 1.68 0.15 VDD18 ck2 ck1
-    3.6 xmb3p 3.36 0.15 VDD18 ckl ck2
+    -5.0 xmop 1.68 0.15 VDD18 OUT x
+    3.6 xmbp 6 0.15 VDD18 ckl CLK
 }
 
 proc height {type w} {
@@ -269,7 +265,8 @@ foreach {rowname kind list below above} {r7 nfet r7 c6 c7 r8 pfet r8 c7 c8} {
         lappend xs $cx
     }
     if {$kind eq "pfet"} {
-        rect nwell -6.4 [expr {$rowy($rowname) - 2.7}] 5.0 [expr {$rowy($rowname) + 2.7}]
+        set half [expr {[height pfet 6] + 0.3}]
+        rect nwell -6.4 [expr {$rowy($rowname) - $half}] 5.0 [expr {$rowy($rowname) + $half}]
     }
 }
 strap xmon left c6.VSS
@@ -304,7 +301,7 @@ riser 0.0 {c0.tail c1.tail c2.tail}
 pair 2.3 {c2.op c3.op c5.op c6.op}
 pair 4.61 {c1.dp c2.dp c3.dp}
 pair 7.0 {c3.on c4.on}
-pair 7.6 {c4.opb c5.opb.g c5.opb c6.opb}
+pair 7.6 {c4.opb c5.opb.g c5.opb}
 pair 8.5 {c3.y c4.y c5.y}
 pair 9.4 {c5.x c6.x}
 
@@ -329,8 +326,9 @@ proc cross {net from to channel xa xb} {
 }
 
 # dp and dn cross in the gaps beside the input quad to keep their wiring short
-set inside [expr {$gap / 2.0 + 2.13 + $gap / 2.0}]
-set outside [expr {$gap / 2.0 + 2.13 + $gap + 2.13 + $gap + 0.2}]
+set quad [expr {1.0 + 1.43}]
+set inside [expr {$gap / 2.0 + $quad + $gap / 2.0}]
+set outside [expr {$gap / 2.0 + $quad + $gap + $quad + $gap + 0.2}]
 cross dp c1.dp c0.dn c0 [expr {-$inside}] $outside
 cross INP c2.INP c1.reference c1 [zone 0] [expr {-[zone 1]}]
 cross op c3.op c3.on c3 -2.3 7.0
@@ -341,8 +339,6 @@ riser 0.0 {c3.ckl c4.ckl c6.ckl c7.ckl}
 
 # output driver gate and clock buffer nets
 riser -9.4 {c6.x c7.x.g c8.x}
-riser -3.1 {c6.ck1 c7.ck1.g c7.ck1 c8.ck1}
-riser 2.4 {c6.ck2 c7.ck2.g c7.ck2 c8.ck2}
 riser -6.5 {c7.CLK c8.CLK}
 riser 5.2 {c6.OUT c7.OUT}
 
