@@ -33,10 +33,10 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
-# the layout is mirrored about x = 0, with dp, op, opb, x, sx and INP on the
+# the layout is mirrored about x = 0, with dp, op, opb, x and INP on the
 # left and their partners on the right, so both sides see the same wiring
 array set partner {
-    dp dn dn dp op on on op opb onb onb opb x y y x sx sy sy sx
+    dp dn dn dp op on on op opb onb onb opb x y y x
     INP reference reference INP
 }
 proc mirror {net} {
