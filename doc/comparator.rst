@@ -3,33 +3,48 @@ Comparator
 
 The comparator is a StrongARM latch with an NMOS input pair, clocked from VDD18. It
 resets while CLK is high and evaluates while CLK is low, so a decision is taken at each
-falling edge. A NOR latch holds the decision until the next falling edge, and OUT (the
-request) is high when INP is below INN. A three-stage buffer makes the latch clock ckl,
-the inverse of CLK, with sharper edges than the 1 ns edges at the pin.
+falling edge. A set-reset latch holds the decision until the next falling edge, and OUT
+(the request) is high when INP is below INN. A single inverter makes the latch clock ckl,
+the inverse of CLK. Its PMOS is six times as wide as its NMOS, so ckl starts to rise early
+in the 1 ns falling edge at the pin.
 
-The input pair is drawn as two halves a side (w 6.5 um, l 0.7 um each), placed as a
-cross-quad in the layout. The latch NMOS pair (xm3, xm4) is w 4 um, l 0.4 um, because its
-threshold mismatch reaches the input with a gain of about a quarter and dominated the
-offset of the earlier 1/0.3 um pair.
+The set-reset latch moves each of its outputs one gate after the StrongARM. When op falls,
+xmxp pulls x high from op directly and xmy1n pulls y low from opb. When on falls, xmyp and
+xmx1n do the same the other way round. Two weak inverters (keepers of w 0.42 um) hold x and
+y while op and on are in reset. The earlier NOR latch needed two gates in series for one
+of the two directions.
+
+The input pair is drawn as two halves a side (w 6.5 um, l 1 um each), placed as a
+cross-quad in the layout. The length was raised from 0.7 um to narrow the spread of the
+hysteresis over the corners (see the design failures). The tail is w 3 um in all, so the
+latch and its drain nodes are discharged within the decision budget. The latch NMOS pair
+(xm3, xm4) is w 4 um, l 0.4 um, because its threshold mismatch reaches the input with a
+gain of about a quarter and dominated the offset of the earlier 1/0.3 um pair.
 
 Hysteresis
 ----------
 
 Hysteresis comes from a pair of NMOS devices beside the input pair (xmh1, xmh2, w 0.42 um,
-l 3.3 um). Their drains sit on the input pair's drains (dp, dn) and their sources on the
-tail. Their gates are driven crosswise by the NOR latch: the device on dp takes y and the
-device on dn takes x, so the device that is on always sits on the side that lost the last
-decision. While the tail falls, the on device enters triode and adds its channel
+l 2.95 um). Their drains sit on the input pair's drains (dp, dn) and their sources on the
+tail. Their gates are driven crosswise by the set-reset latch: the device on dp takes y
+and the device on dn takes x, so the device that is on always sits on the side that lost
+the last decision. While the tail falls, the on device enters triode and adds its channel
 capacitance to its drain, which slows that side and makes the previous decision more
 likely. Its drain current works the other way, but at this length the capacitance wins.
-The length sets the hysteresis, and it was tuned on the extracted netlist (see the
-design failures).
+The length sets the hysteresis, and it was tuned on the extracted netlist (see the design
+failures).
 
 The hysteresis device that is off adds only its overlap capacitance, and the one that is
 on is the same device in every cycle of a given state. Its own mismatch therefore shifts
-only one trip point, by a small fraction of the hysteresis. Across 20 seeds at typical on
-the schematic the hysteresis spread by 0.22 mV (one sigma), against 2.1 to 2.8 mV for the
+only one trip point, by a small fraction of the hysteresis. Across 20 seeds at fast_hot on
+the extracted netlist the hysteresis spread by 0.18 mV (one sigma), against 2.2 mV for the
 centre of the two trip points.
+
+The balance between the two effects is steep. In design-time runs with the input pair at l
+1.2 um, a hysteresis device of l 2.8 um gave almost none, and one of l 3.3 um gave 7 to 11
+mV. The length must be tuned on the extracted netlist, because the schematic carries no
+wiring on dp and dn and reads about twice the hysteresis (16 to 22 mV with the present
+sizes).
 
 Kickback
 --------
@@ -55,7 +70,7 @@ VSS    ground
 =====  =========  ======================================================
 
 The testbenches force the prior decision through ``.ic`` on the internal nets ``x`` and
-``y`` of the NOR latch. Both are labelled in the layout's top cell.
+``y`` of the set-reset latch. Both are labelled in the layout's top cell.
 
 Layout
 ------
@@ -78,20 +93,23 @@ between channels. dp, INP, op and y each cross the axis once on a metal 2 track 
 own, and each pair of crossing tracks lies between two supply tracks, so both see the same
 neighbours. The capacitor array and the four resistors sit below the core.
 
-The clock buffer and the output driver are not mirrored. They load x more than y, which is
-static while the latch decides.
+The clock inverter and the output driver are not mirrored. They sit in the two top rows,
+next to the latch clock riser on the axis. The output driver loads x more than y. The mean
+trip point centre on the extracted netlist is about -1.5 mV, against -0.8 mV with the NOR
+latch, and its cause was not traced.
 
 =================================  =============================  ==================
 Item                               Figure                         Command
 =================================  =============================  ==================
-bounding box                       86.0 x 154.3 um (13,263 um2)   ``make layout``, read with KLayout
+bounding box                       86.0 x 151.2 um (13,002 um2)   ``signoff run signoff/comparator.toml``
 Magic DRC in the script            0 rules violated               ``make layout``
 DRC (KLayout deck, Magic)          pass                           ``signoff run signoff/comparator.toml``
 LVS                                match                          ``signoff run signoff/comparator.toml``
-dp / dn, extracted                 15.02 / 15.11 fF               ``signoff extract signoff/comparator.toml comparator``
-op / on, extracted                 14.07 / 14.10 fF               same
-opb / onb, extracted               9.11 / 9.12 fF                 same
-x / y, extracted                   20.2 / 16.0 fF                 same
+dp / dn, extracted                 15.09 / 15.18 fF               extracted netlist of ``comparator_speed`` below
+op / on, extracted                 14.53 / 14.59 fF               same
+opb / onb, extracted               7.19 / 7.19 fF                 same
+x / y, extracted                   21.3 / 16.9 fF                 same
+ckl / tail, extracted              14.2 / 17.9 fF                 same
 =================================  =============================  ==================
 
 The capacitances are the sums of the extracted capacitors on each net.
@@ -103,91 +121,92 @@ Trip points are relative to VREF at the comparator input. The sigma is that of t
 of the two trip points over the seeds. The offset row is met on the extracted layout, and
 the figures below name the netlist that they come from.
 
-Schematic
-^^^^^^^^^
-
-These figures come from the schematic of the first sizing, which had the estimated wire
-loads (1 fF a node), a hysteresis device of l 2.42 um and a smaller clock buffer and NOR
-latch. Mismatch rows use ``signoff sim signoff/kolra.toml comparator_offset --corner
-CORNER --samples 20``, the second draw adds ``--seed 2``, and the rows without mismatch
-use ``--samples 0``. decision_ns and power_uw come from ``signoff sim signoff/kolra.toml
-comparator_speed --corner CORNER``.
-
-=====================================  ============  ============  ============  ============
-Figure                                 typical       slow_cold     fast_hot      Budget
-=====================================  ============  ============  ============  ============
-offset_mv, worst of 20 seeds           5.89          6.12          5.79          at most 12
-trip point sigma, 20 seeds (mV)        2.75          2.76          2.75          at most 3
-offset_mv, worst of the second draw    5.27                                      at most 12
-trip point sigma, second draw (mV)     2.10                                      at most 3
-hysteresis_mv over 20 seeds            7.37 to 8.31  5.23 to 6.05  7.57 to 8.50  5 to 10
-hysteresis_mv, no mismatch             7.91          5.73          8.07          5 to 10
-decision_ns at 1 mV overdrive          1.29          1.83          0.97          at most 2
-power_uw at 15 MHz                     7.01          5.52          9.85          about 5
-=====================================  ============  ============  ============  ============
-
-The slow_cold speed row was run with a hysteresis device of l 2.38 um, one step before
-the final l 2.42 um of this sizing. The fast_hot speed row and the second draw were run
-in an unpacked copy of the commit that holds this sizing.
-
 Extracted layout
 ^^^^^^^^^^^^^^^^
 
-These figures come from the extracted netlist of the final layout, with the sizes in
-``blocks/comparator.sp``. The mismatch rows are the offset row of ``signoff run
-signoff/comparator.toml`` (20 fixed seeds at each corner), whose run logs also give the
-trip points of each seed. The rows without mismatch use ``signoff sim
-signoff/comparator.toml comparator_offset --corner CORNER --samples 0`` (typical through
-``signoff/kolra.toml``, which now simulates the same extracted netlist). decision_ns and
-power_uw come from ``signoff sim signoff/kolra.toml comparator_speed --corner CORNER``.
+These figures come from the extracted netlist of the layout in ``layout/comparator.tcl``,
+with the sizes in ``blocks/comparator.sp``. The mismatch rows are the offset row of
+``signoff run signoff/comparator.toml -j 3`` (20 fixed seeds at each corner, read from the
+run logs of its 60 samples), and ``signoff sim signoff/kolra.toml comparator_offset
+--corner typical,slow_cold,fast_hot -j 3`` gave the same figures and met the rows
+``offset`` and ``comparator_hysteresis``. The rows without mismatch use ``signoff sim
+signoff/comparator.toml comparator_offset --corner CORNER --samples 0``, one corner at a
+time, because a list of corners with ``--samples 0`` stops with a configuration error.
+decision_ns and power_uw come from ``signoff sim signoff/kolra.toml comparator_speed
+--corner typical,slow_cold,fast_hot -j 3``.
 
 =====================================  ==============  ==============  ==============  ============
 Figure                                 typical         slow_cold       fast_hot        Budget
 =====================================  ==============  ==============  ==============  ============
-offset_mv, worst of 20 seeds           5.61            5.45            5.69            at most 12
-trip point sigma, 20 seeds (mV)        2.76            2.71            2.76            at most 3
-mean trip point centre (mV)            -0.84           -0.70           -0.95
-hysteresis_mv over 20 seeds            7.08 to 8.26    4.56 to 5.58    9.62 to 10.93   5 to 10
-hysteresis_mv, no mismatch             7.56            4.98            10.20           5 to 10
-offset_mv, no mismatch                 0.49            0.36            0.58
-decision_ns at 1 mV overdrive          1.81            2.64            1.49            at most 2
-power_uw at 15 MHz                     11.55           9.13            16.30           about 5
+offset_mv, worst of 20 seeds           7.16            6.99            7.40            at most 12
+trip point sigma, 20 seeds (mV)        2.18            2.15            2.22            at most 3
+mean trip point centre (mV)            -1.51           -1.34           -1.62
+hysteresis_mv over 20 seeds            7.87 to 8.45    5.70 to 6.20    8.88 to 9.51    5 to 10
+hysteresis_mv, no mismatch             8.09            5.86            9.10            5 to 10
+offset_mv, no mismatch                 2.04            1.88            2.12
+decision_ns at 1 mV overdrive          1.31            1.91            1.08            at most 2
+power_uw at 15 MHz                     11.80           9.18            18.39           about 5
 =====================================  ==============  ==============  ==============  ============
 
-The hysteresis range and the worst offset were taken again with the two-decision search
-in the run of ``make test`` from a clean clone (rows ``offset`` and
-``comparator_hysteresis`` of ``signoff/kolra.toml``, read from the run logs of its 60
-samples). The worst offset is 5.69 mV in both searches. The sigma and the mean centre
-are from the three-decision search. The offset row is met at every corner with more than
-6 mV of margin. The hysteresis
-spreads by a factor of about 2 from slow_cold to fast_hot on the extracted netlist,
-against 1.4 on the schematic, so it falls just below 5 mV at slow_cold and just above
-10 mV at fast_hot. The highest upper trip point, 8.65 mV above VREF at the comparator
-input (fast_hot), is 10.5 mV at VMID, so the upper trip stays near 1.471 V, under the
-1.5 V of VIN/2 at 3.0 V.
+The offset row is met at every corner with 4.6 mV of margin, and the hysteresis and
+decision rows are met at every corner. The highest upper trip point, 7.24 mV above VREF at
+the comparator input (fast_hot), is 8.8 mV at VMID, so the upper trip stays near 1.469 V,
+under the 1.5 V of VIN/2 at 3.0 V. The full run of ``signoff run signoff/comparator.toml
+-j 3`` ended SIGNOFF PASS in about 7 minutes of wall time.
 
-The decision time at slow_cold and the power at every corner miss their budgets. Both
-come from the wiring of the channel-routed layout, which adds 10 to 20 fF to each latch
-node against the 1 fF estimated for the schematic, and from the wider clock buffer,
-inverters and NOR latch that this wiring required. The full run of ``signoff run
-signoff/comparator.toml -j 3`` took 30.7 minutes of wall time and 90 minutes of CPU.
+The power misses its budget of about 5 uW at every corner. In a design-time run that gave
+the reset devices a supply of their own (not kept), most of the current (4.9 uA of 6.6 uA
+at typical) flowed through them. They recharge dp, dn, op and on each cycle and, through
+the input pair, the tail, which rises to about 1.0 V during reset. The
+wiring of the channel-routed layout adds about 15 fF to each latch node, and even the
+schematic without wiring draws 8.2 uW at typical.
+
+The decision time was also run at the crossings with ``signoff sim crossings/kolra.toml
+comparator_speed --corner slow_hot,slow_passives_low,fast_hot_low_supply -j 3``:
+
+=====================================  ==============  ==================  ====================
+Figure                                 slow_hot        slow_passives_low   fast_hot_low_supply
+=====================================  ==============  ==================  ====================
+decision_ns at 1 mV overdrive          1.86            1.91                1.60
+power_uw at 15 MHz                     9.84            9.18                10.87
+=====================================  ==============  ==================  ====================
+
+Schematic
+^^^^^^^^^
+
+The schematic is the LVS reference and carries no wire loads, so its figures are for
+comparison only. They come from ``signoff sim signoff/kolra.toml comparator_speed
+--schematic --corner typical,slow_cold,fast_hot -j 3`` and from ``signoff sim
+signoff/kolra.toml comparator_offset --schematic --corner CORNER --samples 0``.
+
+=====================================  ============  ============  ============  ============
+Figure                                 typical       slow_cold     fast_hot      Budget
+=====================================  ============  ============  ============  ============
+hysteresis_mv, no mismatch             21.93         16.20         17.73         5 to 10
+offset_mv, no mismatch                 0.41          0.15          0.74
+decision_ns at 1 mV overdrive          0.95          1.41          0.66          at most 2
+power_uw at 15 MHz                     8.24          6.37          13.74         about 5
+=====================================  ============  ============  ============  ============
+
+The hysteresis pair is sized for the extracted netlist, which adds wiring to dp and dn.
+On the schematic the same pair gives about twice the hysteresis.
 
 Testbenches
 -----------
 
 ``comparator_offset`` feeds INP from the divider and a VMID source, and INN from 1.2 V
 through 10 kohm. Each trip point is found by bisecting VMID with ``alterparam`` and
-``reset`` over 12 steps of two clocks (24 decisions in all), from -30 to +30 mV at the input
-in 15 uV. A trip point at the edge of that range prints an error, which voids the run.
-Each step ends after the second decision. Three decisions a step, as first used, gave the
-same offsets and hysteresis within 0.03 mV for three seeds at typical on the extracted
+``reset`` over 12 steps of two clocks (24 decisions in all), from -30 to +30 mV at the
+input in 15 uV. A trip point at the edge of that range prints an error, which voids the
+run. Each step ends after the second decision. Three decisions a step, as first used, gave
+the same offsets and hysteresis within 0.03 mV for three seeds at typical on the extracted
 netlist (``signoff sim signoff/kolra.toml comparator_offset --corner typical --samples 3``
-with each length), while one decision a step read the hysteresis about 4.5 mV high (11.7 to 12.1 mV against
-7.4 to 7.7 mV), so the first decision after the operating point is never used alone.
-The step of each transient is at most 0.1 ns, with ``reltol`` 1e-4, because
-the decision turns on tenths of a millivolt. A step of at most 20 ps, as first used, gave
-the same offsets and hysteresis within 0.015 mV (one step of the search) for seeds 1 to 9
-at fast_hot on the extracted netlist (``signoff sim signoff/comparator.toml
+with each length), while one decision a step read the hysteresis about 4.5 mV high (11.7
+to 12.1 mV against 7.4 to 7.7 mV), so the first decision after the operating point is
+never used alone. The step of each transient is at most 0.1 ns, with ``reltol`` 1e-4,
+because the decision turns on tenths of a millivolt. A step of at most 20 ps, as first
+used, gave the same offsets and hysteresis within 0.015 mV (one step of the search) for
+seeds 1 to 9 at fast_hot on the extracted netlist (``signoff sim signoff/comparator.toml
 comparator_offset --corner fast_hot --samples 9``, against the same seeds of the
 clean-clone run of commit 38420df) in a third of the time. ``passes`` repeats the whole
 search.
@@ -195,8 +214,8 @@ search.
 ``comparator_speed`` finds both trip points in the same way over 10 steps, then runs one
 transient 1 mV past each. The decision time is the later of the rising and the falling
 output, from the 50% crossing of CLK at the pin to that of OUT. Power is the average from
-VDD18 over ten clocks with the input 1 mV below the lower trip point, so the NOR latch
-does not toggle.
+VDD18 over ten clocks with the input 1 mV below the lower trip point, so the set-reset
+latch does not toggle.
 
 In ``signoff/comparator.toml`` only the comparator is a cell, so the divider comes in
 through the configuration's ``[spice] include`` as its schematic, and the deck is the same
@@ -223,8 +242,9 @@ Design failures
 ---------------
 
 Figures in this section that name no command come from design-time copies of
-``comparator_offset`` that were not kept. The first item used one decision per bisection
-step over 8 steps, and the second item's last sentence three decisions over 9 steps.
+``comparator_offset`` that were not kept, unless the item says otherwise. The first item
+used one decision per bisection step over 8 steps, and the second item's last sentence
+three decisions over 9 steps.
 
 Hysteresis of either sign
   With input halves of w 4 um, l 1.5 um and the pair's gates the other way round (the
@@ -268,9 +288,46 @@ Decision time after extraction
   With the clock buffer, the op and on inverters and the NOR latch of the first sizing,
   the extracted comparator took 3.05 ns at slow_cold, in the same configuration with
   ``comparator_speed`` added. Doubling the buffer, widening the inverters to w 0.64 and
-  2 um and the NOR latch PMOS to w 2.52 um brought it to 2.64 ns. The budget of 2 ns is
-  still missed, and the item is open. A more compact placement, with the clock buffer
-  beside the latch and shorter tracks, is the next step for both speed and power.
+  2 um and the NOR latch PMOS to w 2.52 um brought it to 2.64 ns, with 11.55 uW at
+  typical. Both figures were taken again with ``signoff sim signoff/kolra.toml
+  comparator_speed --corner typical,slow_cold,fast_hot -j 3`` (1.81, 2.64 and 1.49 ns).
+  A timing of each node at slow_cold put 0.56 ns in the three-stage clock buffer and
+  1.28 ns from op to OUT, of which 0.56 ns went through opb, y and x in series.
+
+Third attempt on the decision time
+  The clock buffer became one inverter (w 1 and 6 um), the NOR latch the set-reset latch
+  described above, the tail w 3 um and the output driver w 0.84 and 1.68 um. The input
+  pair went to l 1 um and the hysteresis pair to l 2.95 um to hold the hysteresis window
+  (next item). The layout keeps its rows and channels. The extracted comparator decides
+  in 1.91 ns at slow_cold and met every row (see the results), from ``make layout``, then
+  ``signoff sim signoff/kolra.toml comparator_speed --corner typical,slow_cold,fast_hot -j
+  3`` and ``signoff run signoff/comparator.toml -j 3``. A compact placement was not
+  tried. The power went from 11.55 to 11.80 uW at typical and from 16.30 to 18.39 uW at
+  fast_hot, mostly from the longer input pair.
+
+Hysteresis window after the latch change
+  These figures come from ngspice runs of the ``signoff sim`` decks with the extracted
+  netlist of the earlier layout edited by hand (devices resized or reconnected), which
+  were not kept. With the new latch, whose keepers hold x and y weakly, and the wider tail,
+  the hysteresis without mismatch rose to 10.9, 16.8 and 22.7 mV (slow_cold, typical,
+  fast_hot). With the same latch and the first tail, shortening the hysteresis pair kept
+  the ratio of fast_hot to slow_cold near 2.5 (2.9 to 7.3 mV at l 3 um). A pair of PMOS capacitors (source and drain on dp and dn, gates on x and y) in place of
+  the NMOS pair gave 8.0 to 21.0 mV at l 0.5 um, a ratio of 2.6, and VDD18 from 1.62 to
+  1.98 V moved the hysteresis by under 1 mV at any corner, so the spread comes from process
+  and temperature. A longer input pair narrowed it: l 0.9 um gave 9.7 to 18.9 mV and l
+  1.2 um 6.9 to 10.5 mV. At l 1.6 um the hysteresis nearly vanished and at l 2.2 um it was
+  8.1 to 34.5 mV, so the pair was held at l 1 um, where a hysteresis device of l 2.95 um
+  gave 5.8 to 9.3 mV.
+
+Fourth attempt on the power
+  Runs of the same kind, on the extracted netlist of the third attempt, tried four ways to
+  cut the 11.80 uW at typical. Input halves of w 4.5 um gave 10.30 uW but 2.12 ns at
+  slow_cold. A clock inverter of w 0.84 and 3.36 um gave 11.69 uW and 1.98 ns. A tail of
+  w 2 um gave 11.81 uW. Removing the reset devices of dp and dn made the hysteresis
+  negative (-11.5 mV at typical) and raised the power to 18.6 uW. None was kept. The power
+  budget is still missed, and the item is open. A compact placement with less wiring on
+  the latch nodes, and a smaller input pair once the offset margin allows it, are the
+  next steps.
 
 Shorted gate stubs
   In the channel under the logic PMOS row the gate stubs of the row below once reached a
