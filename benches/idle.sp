@@ -13,9 +13,9 @@ vload load_ma 0 0
 * vout start from their no-load operating points at each corner, with the process told by
 * the kit's oxide thickness. an unloaded output above its level comes down only through the
 * 1 ua bleed
-.param ea_start = {sw_tox_lv_corner > 4.2e-9 ? 0.934 : (sw_tox_lv_corner < 4.1e-9 ? 0.399 : 0.777)}
-.param z_start = {vdd18 - (sw_tox_lv_corner > 4.2e-9 ? 1.087 : (sw_tox_lv_corner < 4.1e-9 ? 0.854 : 0.962)) - 0.045 * (vdd18 - 1.8)}
-.param vout_start = {sw_tox_lv_corner > 4.2e-9 ? 1.2003 : (sw_tox_lv_corner < 4.1e-9 ? 1.2243 : 1.2016)}
+.param ea_start = {sw_tox_lv_corner > 4.2e-9 ? 0.926 : (sw_tox_lv_corner < 4.1e-9 ? 0.394 : 0.767)}
+.param z_start = {vdd18 - (sw_tox_lv_corner > 4.2e-9 ? 1.070 : (sw_tox_lv_corner < 4.1e-9 ? 0.847 : 0.949)) - 0.045 * (vdd18 - 1.8)}
+.param vout_start = {sw_tox_lv_corner > 4.2e-9 ? 1.2003 : (sw_tox_lv_corner < 4.1e-9 ? 1.2286 : 1.2017)}
 .ic v(xdut.vmid)=1.465 v(vout)={vout_start} v(xdut.xstage.ct)=1.465 v(xdut.xstage.cb)=0
 .ic v(xdut.xldo.ea)={ea_start} v(xdut.xldo.z)={z_start}
 

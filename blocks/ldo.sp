@@ -6,16 +6,16 @@ xdiode pg pg VMID VMID sky130_fd_pr__pfet_01v8_lvt w=30 l=0.75 nf=1 ad=8.7 as=8.
 xcopy nb pg VMID VMID sky130_fd_pr__pfet_01v8_lvt w=6 l=0.75 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1/165 of the load into the tail
 
 * transconductor and dropout clamp
-xgm pg ea ts VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32 $ 40 ua below 1.2 v gate at ss, thick oxide lifts ea
+xgm pg ea ts VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=1 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 50 ua below 1.2 v gate at ss, thick oxide lifts ea, wide for gain at 1 ma
 xgmen ts EN tc VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ switch, wide for the clamp current
-xclamp tc nref VSS VSS sky130_fd_pr__nfet_01v8 w=720 l=1 nf=24 ad=108 as=108 pd=750 ps=750 $ 90 x nref, about 3 x the diode current at 1 ma, 2 x at ss
+xclamp tc nref VSS VSS sky130_fd_pr__nfet_01v8 w=720 l=1 nf=24 ad=108 as=108 pd=750 ps=750 $ 720 x nref, about 3 x the diode current at 1 ma, 2 x at ss
 
 * error amplifier on vdd18
 xin1 d1 vrf tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ thick oxide keeps the tail low at 1.2 v input
 xin2 ao fb tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xin1
 xld1 d1 d1 VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ saturated with ea at 1.2 v on 1.62 v
 xld2 ao d1 VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xld1
-xtail0 tail nref VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=2 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 2.4 ua no-load tail, light-load bandwidth
+xtail0 tail nref VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=2 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 2 ua no-load tail, sets the overshoot after a falling load
 xtail1 tail nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 to 1 with the copy current
 
 * amplifier output switch
@@ -29,24 +29,24 @@ xaop ao enb ea VDD18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 xcz ea z sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pf, zero follows the load current
 cbz z VSS 20f $ estimated metal-3 bottom plate of xcz
 xz z z VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/gm sets the gain of about 3 above the zero
-xz0 zk nref VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=12 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 45 na, holds the gain above the zero down at light load
+xz0 zk nref VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=3.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 45 na, phase margin at 10 ua
 xz1 zk nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/6 of the copy current, margin at 300 ua
 
 * bias
 * the reference runs whenever vdd18 is up, so the amplifier and the lag node stay biased
 * while en is low
-xrbias VDD18 nref VSS sky130_fd_pr__res_high_po w=0.35 l=625 $ 0.58 mohm, about 2.2 ua
-xref nref nref VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32 $ reference of the nref mirrors
+xrbias VDD18 nref VSS sky130_fd_pr__res_high_po w=0.35 l=5000 $ 5 mohm, about 0.25 ua
+xref nref nref VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit for the nref mirrors at 0.25 ua
 xadapt nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit for the nb mirrors
 
 * minimum load
 * the output is bled by about 1 ua, so that pass-device leakage cannot lift an unloaded output to vmid
-xbleed VOUT nref VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half of nref
+xbleed VOUT nref VSS VSS sky130_fd_pr__nfet_01v8 w=7.2 l=2 nf=1 ad=2.088 as=2.088 pd=14.98 ps=14.98 $ about 1.2 ua, holds vout_idle at fast_hot
 
 * gate pull-up
 * a resistor from vmid to the pass gate closes the gate quickly at light load and lifts the gate
 * pole there, where the diode alone carries too little current
-xpu VMID pg VSS sky130_fd_pr__res_high_po w=0.35 l=120 $ 110 kohm, 3 ua at no load
+xpu VMID pg VSS sky130_fd_pr__res_high_po w=0.35 l=98 $ 90 kohm, 2.4 ua at no load
 
 * disabled state
 * with en low the transconductor's source is opened, the pass gate is tied to vmid and the output
