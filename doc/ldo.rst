@@ -13,7 +13,7 @@ Kolra plan, R6).
 The output pole (1 nF ``xcout``) is dominant. The amplifier's output (``ea``) carries a
 lag network: ``xcz`` (1.8 pF) couples ``ea`` to the diode ``xz``, so the amplifier has its
 full gain (about 40 dB) at low frequency and a gain of about 3 above the lag zero. The
-fixed tail (2.4 uA) and the lag node's sink (45 nA) come from the VDD18 reference, and a
+fixed tail (2.0 uA) and the lag node's sink (45 nA) come from the VDD18 reference, and a
 copy of the load current (``xcopy``, 1/165 of the pass current) adds to both: all of it to
 the tail and a sixth of it to the lag node. The lag zero therefore follows the crossover
 as the load changes. The lag node's share of the copy current also feeds a part of the
@@ -36,22 +36,28 @@ VSS   0 V       ground
 Operation
 ---------
 
-The reference current (about 2.2 uA at typical) is set by a 0.58 Mohm res_high_po from
+The reference current (about 0.25 uA at typical) is set by a 5 Mohm res_high_po from
 VDD18 into ``nref`` and runs whenever VDD18 is present. ``nref`` sets the amplifier's
-fixed tail, the lag node's sink, a 1.1 uA bleed on VOUT and the dropout clamp ``xclamp``
+fixed tail, the lag node's sink, a 1.2 uA bleed on VOUT and the dropout clamp ``xclamp``
 in the transconductor's source (about 3 times the diode current at 1 mA and twice at
 slow_cold). In dropout the clamp holds the diode current, so the pass device stays in
-its linear region and VOUT follows VMID less the dropout.
+its linear region and VOUT follows VMID less the dropout. With the 5 Mohm resistor
+``nref`` comes within 0.6 mV of its final level 9 us after a step of VDD18 (a transient
+of the block alone at typical with EN low, run with ngspice outside signoff).
 
-A 110 kohm res_high_po from VMID to the pass gate (``xpu``) carries about 3 uA at light
+A 90 kohm res_high_po from VMID to the pass gate (``xpu``) carries about 2.4 uA at light
 load. It lets the gate close quickly when the load falls, and its conductance lifts the
 gate pole at 10 uA, where the diode alone carries about 0.3 uA.
 
 The lag diode can only source current into ``z``. When ``ea`` falls, the diode holds
 ``z`` and the amplifier slews ``ea`` through ``xcz`` at its tail current divided by
 1.8 pF. When ``ea`` rises faster than the sink can follow, ``z`` lifts off and returns
-only through the sink (45 nA plus a sixth of the copy current). The fixed tail sets the
-recovery from a falling load at light load, which is the hardest case of the load steps.
+only through the sink (45 nA plus a sixth of the copy current). Between 1 mA and 10 uA
+the voltage on ``xcz`` changes by about 0.57 V at fast_hot, because ``ea`` falls while ``z`` rises
+with its smaller sink, and the amplifier must move that charge from its fixed tail while
+the load falls. The fixed tail therefore sets the overshoot after a falling load, which
+is the hardest case of the load steps. The tail follows VDD18 through the reference
+resistor, so the worst case is fast_hot with VDD18 at 1.62 V.
 
 Disabled state
 ~~~~~~~~~~~~~~
@@ -61,7 +67,7 @@ With EN low:
 * ``xoff`` ties the pass gate to VMID and ``xgmen`` opens the transconductor's source;
 * ``xoutoff`` pulls VOUT to VSS through about 20 kohm;
 * ``xaon`` and ``xaop`` disconnect the amplifier output (``ao``) from ``ea``, and the
-  amplifier and reference keep running (4.1 uA from VDD18 at typical);
+  amplifier and reference keep running (2.3 uA from VDD18 at typical);
 * ``xzsen`` removes the lag node's sinks and ``xeasink`` pulls 35 nA from ``ea``.
 
 ``ea`` and the lag capacitor are therefore left floating with their operating charge.
@@ -102,34 +108,36 @@ iload=10u,30u,100u,300u,1m`` at each corner:
 =========================== ======= ========= ======== ================
 Figure (ldo_loop)           typical slow_cold fast_hot limit / budget
 =========================== ======= ========= ======== ================
-phase_margin_deg, 10 uA     56.9    59.0      56.7     45 / 50
-phase_margin_deg, 30 uA     57.1    57.7      57.3     45 / 50
-phase_margin_deg, 100 uA    55.3    55.0      56.4     45 / 50
-phase_margin_deg, 300 uA    53.6    53.6      55.1     45 / 50
-phase_margin_deg, 1 mA      65.5    65.8      69.3     45 / 50
-unity_gain_mhz, 10 uA       0.63    0.82      0.33
-unity_gain_mhz, 300 uA      1.56    2.01      1.25
-unity_gain_mhz, 1 mA        2.01    2.62      1.46
-dc_loop_gain_db, 1 mA       52.1    50.2      49.5
+phase_margin_deg, 10 uA     57.1    59.1      57.4     45 / 50
+phase_margin_deg, 30 uA     56.8    57.4      57.1     45 / 50
+phase_margin_deg, 100 uA    54.6    54.1      55.5     45 / 50
+phase_margin_deg, 300 uA    52.6    52.4      54.1     45 / 50
+phase_margin_deg, 1 mA      64.3    64.1      68.4     45 / 50
+unity_gain_mhz, 10 uA       0.65    0.91      0.32
+unity_gain_mhz, 300 uA      1.60    2.13      1.24
+unity_gain_mhz, 1 mA        2.15    2.91      1.53
+dc_loop_gain_db, 1 mA       53.5    52.4      50.6
 =========================== ======= ========= ======== ================
 
 Rejection, dropout and load ramps, from ``signoff sim signoff/kolra.toml ldo_psrr`` and
 ``ldo_ramp`` with ``--corner typical,slow_cold,fast_hot``. The step is a 0.35 V step of
 the ideal source behind 50 ohm and 1 nF. Dropout is VMID less VOUT where VOUT has fallen
 1% in a DC sweep of VMID at 1 mA. The ramps run 1 mA to 10 uA and back with 5 us edges
-while VMID is held.
+while VMID is held, and were run again with ``--at vdd18=1.62``.
 
 =========================== ======= ========= ======== ================
 Figure (ldo_psrr, ldo_ramp) typical slow_cold fast_hot limit / budget
 =========================== ======= ========= ======== ================
-psrr_10k_db                 49.5    49.2      45.6     40 / 42
-psrr_1m_db                  16.7    18.6      13.0     20 (stretch) / 30
-psrr_2m_db                  15.9    16.7      13.7     30 (budget)
-psrr_8m_db                  25.5    23.9      24.7     30 (budget)
-step_mv                     10.9    9.7       15.5     12 (budget)
-dropout_mv                  57.4    63.9      53.0     110 / 150
-overshoot_mv (ldo_ramp)     19.1    15.5      25.1
-undershoot_mv (ldo_ramp)    12.2    9.2       16.0
+psrr_10k_db                 50.5    51.2      46.4     40 / 42
+psrr_1m_db                  17.4    19.8      13.4     20 (stretch) / 30
+psrr_2m_db                  16.2    17.5      13.7     30 (budget)
+psrr_8m_db                  25.3    23.7      24.6     30 (budget)
+step_mv                     10.4    8.9       15.1     12 (budget)
+dropout_mv                  49.4    49.1      48.7     110 / 150
+overshoot_mv (ldo_ramp)     19.0    14.6      25.9     35
+undershoot_mv (ldo_ramp)    12.3    9.0       16.5     35
+overshoot_mv, VDD18 1.62 V  21.1    14.6      30.4     35
+undershoot_mv, VDD18 1.62 V 13.0    9.0       18.0     35
 =========================== ======= ========= ======== ================
 
 Bias and disabled state, from ``signoff sim signoff/kolra.toml ldo_bias`` and
@@ -142,29 +150,30 @@ Its peaks are the highest VOUT after each enable, less 1.2 V.
 =========================== ======= ========= ======== ================
 Figure                      typical slow_cold fast_hot limit / budget
 =========================== ======= ========= ======== ================
-bias_vdd18_uw               7.6     5.1       11.0
-bias_vmid_ua                2.9     4.4       1.5      3.5 (budget)
-vout_idle_mv                1201.6  1199.7    1209.5
-vout_disabled_mv            0.1     0.0       39.2     50
-disabled_vdd18_ua           4.1     3.1       5.5
-startup_10u_mv              30.6    23.1      32.7     50
-reenable_2us_mv             16.1    13.5      17.6     50
-reenable_20us_mv            30.2    29.9      32.5     50
+bias_vdd18_uw               4.2     3.0       5.8      2 (typical)
+bias_vmid_ua                3.4     5.4       1.5      3.5 (budget)
+vout_idle_mv                1201.7  1199.7    1210.9
+vout_disabled_mv            0.1     0.0       39.3     50
+disabled_vdd18_ua           2.3     1.8       2.8
+startup_10u_mv              27.6    20.2      31.8     50
+reenable_2us_mv             16.4    13.3      18.1     50
+reenable_20us_mv            27.5    21.1      32.1     50
 =========================== ======= ========= ======== ================
 
-The whole circuit on transistors, from ``signoff sim signoff/kolra.toml load_steps``
-with ``--corner typical,slow_cold,fast_hot`` and again with ``--at vdd18=1.62,1.98``.
-vout_error_mv is the largest deviation from 1.2 V through the steps.
+The whole circuit on transistors, from ``signoff sim signoff/kolra.toml load_steps
+--corner fast_hot,slow_cold,typical``, which also runs VDD18 at 1.62 and 1.98 V for the
+row ``regulation_vdd18``. vout_error_mv is the largest deviation from 1.2 V through the
+steps.
 
 =========================== ======= ========= ======== ================
 Figure (load_steps)         typical slow_cold fast_hot limit / budget
 =========================== ======= ========= ======== ================
-vout_error_mv               18.8    13.7      28.5     50 / 35
-vout_error_mv, VDD18 1.62 V 19.9    13.7      31.0     50 / 35
-vout_error_mv, VDD18 1.98 V 18.1    11.9      28.5     50 / 35
-vout_drift_mv               0.09    0.11      0.82     1
-vout_drift_mv, VDD18 1.62 V 0.10    0.11      0.61     1
-vout_drift_mv, VDD18 1.98 V 0.06    0.07      0.82     1
+vout_error_mv               19.0    12.9      27.7     50 / 35
+vout_error_mv, VDD18 1.62 V 20.2    12.9      30.4     50 / 35
+vout_error_mv, VDD18 1.98 V 18.1    11.3      27.7     50 / 35
+vout_drift_mv               0.05    0.10      0.66     1
+vout_drift_mv, VDD18 1.62 V 0.15    0.10      0.19     1
+vout_drift_mv, VDD18 1.98 V 0.04    0.09      0.66     1
 =========================== ======= ========= ======== ================
 
 From ``signoff sim signoff/kolra.toml steady --corner typical,slow_cold,fast_hot``, at
@@ -180,9 +189,12 @@ load_ma                     1.00    1.00      1.00
 efficiency_pct at 3.3 V     63.4    62.8      64.0     48 / 62
 =========================== ======= ========= ======== ================
 
-From ``signoff sim signoff/kolra.toml idle --corner typical``, with no load over one
-burst period (51.7 us, from the first grant after soft start): power_uw 18.8 (limit 30,
-budget 20) and vout_drift_mv 0.53. The other corners were not run.
+From ``signoff sim signoff/kolra.toml idle --corner typical``, with the comparator from
+its extracted layout and no load over one burst period (45.5 us, from the first grant
+after soft start): power_uw 24.2 (limit 30, budget 20) and vout_drift_mv 0.14. The
+block with the 2.4 uA tail read 26.6 uW in the same bench, as the Kolra design review
+records. The budget row ``quiescent_budget`` is still missed. The other corners were not
+run.
 
 From ``signoff sim signoff/kolra.toml startup --corner typical,slow_cold,fast_hot``,
 which also runs the rows' supply crossings at each of those corners. settle_us and
@@ -200,6 +212,22 @@ settle_us, VIN 3.0 V, VDD18 1.98 1.56    1.54      1.58     10
 settle_1pct_us, same             1.72    1.93      2.21     10
 ================================ ======= ========= ======== ================
 
+At the crossings of the specification's ranges with the least loop gain, from ``signoff
+sim crossings/kolra.toml ldo_psrr --corner slow_hot,fast_hot_low_supply`` and the same
+with ``ldo_loop --at iload=10u,30u,100u,300u,1m``:
+
+=========================== ======== =================== ================
+Figure                      slow_hot fast_hot_low_supply limit / budget
+=========================== ======== =================== ================
+psrr_10k_db                 41.9     40.8                40 / 42
+psrr_1m_db                  12.0     10.7                20 (stretch)
+dropout_mv                  65.7     61.7                110 / 150
+phase_margin_deg, lowest    52.0     54.9                45 / 50
+load of the lowest margin   10 uA    300 uA
+=========================== ======== =================== ================
+
+The startup table and the steady table above were made with the block before its
+reference and tail were resized (2.4 uA tail, 2.2 uA reference) and were not run again.
 Not run: mismatch samples, VDD18 rejection and noise, and ``ldo_enable`` and the whole
 circuit at the specification's crossings other than the start-up rows. The rejection
 from 1 to 8 MHz misses the 30 dB budget at every corner, the 1 MHz stretch row misses at
@@ -240,7 +268,7 @@ Unloaded output rising to VMID
   gate off against that current. A pass length of 0.5 um was tried for a smaller gate
   and raised the leakage at fast_hot until a 2 uA load no longer held the output at 1.2
   V, so the pass device keeps 0.75 um and was narrowed instead. At fast_hot with no load
-  the output still rises to 1209.5 mV, and to 1241.6 mV with VDD18 at 1.62 V (``ldo_bias
+  the output still rises to 1210.9 mV, and to 1242.8 mV with VDD18 at 1.62 V (``ldo_bias
   --corner fast_hot --at vdd18=1.62``), below the load range of the specification.
 
 Phase margin between the load points
@@ -258,7 +286,8 @@ Overshoot when the load falls
   output comes down through the load and the bleed alone. The overshoot is set by how
   fast the amplifier brings ``ea`` down through ``xcz`` at light load. With a 0.8 uA
   tail the whole circuit reached 41.7 mV at fast_hot and 45.5 mV with VDD18 at 1.62 V
-  (load_steps, in the review of the first circuit). The fixed tail is now 2.4 uA.
+  (load_steps, in the review of the first circuit). The fixed tail was raised to 2.4 uA
+  and is now 2.0 uA (see the bias entries below).
 
 Lag node left high after enable
   With EN low the bias was off, ``xeaoff`` held ``ea`` at VSS and the lag node floated
@@ -290,3 +319,77 @@ Pass device fully on at enable
   With EN low the amplifier had no tail current, so its output rested near VDD18, and at
   enable a precharged output rose to 1.35 V. The disabled state described above keeps
   ``ea`` away from the rail through a short disable and resets it low over a long one.
+
+Each entry below names the bench and corners that gave its figures. ``ldo_ramp`` at
+fast_hot is ``signoff sim signoff/kolra.toml ldo_ramp --corner fast_hot``, the phase
+margins come from ``ldo_loop`` with ``--at iload=10u,30u,100u,300u,1m`` at the three
+corners, and the bias from ``ldo_bias --corner typical``. Unless an entry says otherwise
+it starts from the block with a 2.4 uA tail and a 2.2 uA reference (bias_vdd18_uw 7.6 at
+typical).
+
+Fixed tail cut to 0.8 uA
+  The bias fell to 5.0 uW, but the overshoot after the falling ramp rose from 25.1 to
+  41.7 mV at fast_hot and the margin at 10 uA and fast_hot fell to 50.6 degrees. The
+  amplifier is not slewing during the ramp. It carries the charge of ``xcz`` through a
+  small differential current, and the output error that this needs grows as the tail
+  shrinks.
+
+Lag sink cut with the tail
+  With the 0.8 uA tail and the lag node's fixed sink cut from 45 to 15 nA, the margin at
+  10 and 30 uA rose to 60 to 65 degrees, but the overshoot stayed at 42.1 mV at
+  fast_hot. The light-load crossover is not what sets the overshoot.
+
+Larger share of the copy current in the tail
+  With the copy raised from 1/165 to 1/66 of the pass current and the lag node's current
+  held, the overshoot at fast_hot fell to 28.0 mV with the 0.8 uA fixed tail, but the
+  gain above the lag zero rose with the tail and the margin fell to 21 degrees (300 uA,
+  typical). A copy of 1/55 with a 1.2 uA fixed tail, the 0.25 uA reference and a 32 um
+  transconductor gave 29.3 mV and 35.7 degrees (100 uA, slow_cold). Neither was kept.
+
+Copy share of the lag node filtered
+  On the block with a 1.2 uA tail, the 0.25 uA reference and a 32 um transconductor, a
+  2.5 Mohm and 2 pF low-pass in the gate of ``xz1`` kept the lag node's level from
+  following the load during the ramp. The overshoot fell only to 31.1 mV and the margin
+  fell to 8 degrees (10 uA, slow_cold), because the copy current reaching ``z`` is what
+  damps the gate pole. It was not kept.
+
+Reference cut to 0.25 uA (kept)
+  The reference resistor was lengthened from 0.58 to 5 Mohm and ``xref`` narrowed to
+  2/2, so the mirrors keep their current density. The bias fell from 7.6 to 5.3 uW at
+  typical, and every LDO row held (``ldo_bias``, ``ldo_loop``, ``ldo_psrr``, ``ldo_ramp``,
+  ``ldo_enable`` at the three corners). The narrow ``xref`` moved the mirror ratios by
+  about 20%, so the tail, the lag sink and the bleed were sized again from simulation.
+
+Longer amplifier mirror for rejection
+  ``xld1`` and ``xld2`` at 8/8 instead of 8/4 raised the loop gain at 1 mA by only
+  1.6 dB, lowered the rejection at 10 kHz at fast_hot_low_supply to 39.1 dB (``ldo_psrr``
+  at the crossings) and cost 12 degrees of margin through the mirror pole. Not kept.
+
+Wider transconductor for rejection (kept at 24 um)
+  At slow_hot and 1 mA the pass device works in its linear region (150 mV across it,
+  about 200 mV of saturation voltage), and the transconductor's gain into the diode was
+  0.66. Widening ``xgm`` from 16 to 32 um raised the rejection at 10 kHz to 42.7 dB at
+  slow_hot and 41.5 dB at fast_hot_low_supply, but with the smaller tail the margin at
+  10 uA and slow_hot fell to 49.3 degrees (``ldo_loop`` at the crossings). 24 um gives
+  41.9 and 40.8 dB with at least 52.0 degrees at every corner and crossing.
+
+Fixed tail of 1.2 and 1.6 uA
+  With the 0.25 uA reference a 1.2 uA tail gave 2.7 uW and 34.4 mV of overshoot at
+  fast_hot, and a 1.6 uA tail gave 3.4 uW and 30.0 mV. The tail follows VDD18 through
+  the reference resistor, and with ``--at vdd18=1.62`` the 1.6 uA tail gave 34.9 mV at
+  fast_hot, against 29.3 mV for the 2.4 uA block, whose whole circuit read 31.0 mV there.
+  The tail is 2.0 uA (30.4 mV at fast_hot and 1.62 V).
+
+Lag sink at 150 nA and at 10 nA
+  Raising the lag node's fixed sink to 150 nA to narrow the swing of ``z`` left the
+  overshoot unchanged (29.5 mV) and cut the margin at 10 uA and fast_hot to 41.4 degrees.
+  At 10 nA the margin at 10 uA and slow_hot fell to 47.0 degrees. It is 45 nA, with the
+  gate pull-up lowered from 110 to 90 kohm, which gives 52.0 degrees at slow_hot.
+
+Bias row
+  The LDO's VDD18 bias at no load is 4.2 uW at typical against its 2 uW share of the
+  no-load budget, and the row ``ldo_bias`` is still missed. Of the 2.3 uA, 2.0 uA is the
+  fixed tail, which the overshoot after a falling load needs at fast_hot with VDD18 at
+  1.62 V. A smaller tail needs a change of the amplifier's bias scheme, which has not
+  been made.
+
