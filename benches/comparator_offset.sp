@@ -48,7 +48,7 @@ repeat $&passes
     set high = 0.03
 
     * two decisions a step, the state can flip only once at a static input
-    repeat 12
+    repeat 10
       let middle = ($low + $high) / 2
       let source = (1.2 + middle) / $ratio
       set middle = "$&middle"
