@@ -50,10 +50,10 @@ xmon OUT x VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.243
 xmop OUT x VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ one hd gate input and its wire
 
 * inn source impedance
-xri1 INN ri1 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-xri2 ri1 ri2 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-xri3 ri2 ri3 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-xri4 ri3 reference VSS sky130_fd_pr__res_high_po w=0.35 l=60
+xri1 INN ri1 VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xri2 ri1 ri2 VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xri3 ri2 ri3 VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xri4 ri3 reference VSS sky130_fd_pr__res_high_po w=0.35 l=66
 
 * kickback capacitor
 xcb1 reference VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10

@@ -1,37 +1,37 @@
 .subckt divider VMID VFB VSS
 
 * upper string, 5 of 28 equal units so VFB is 1.2 V at VMID = 1.461 V
-* 60/0.35 um units of 60.6 kohm, 1.7 Mohm in all for 0.86 uA
-xrt1 VMID t1 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-xrt2 t1 t2 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-xrt3 t2 t3 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-xrt4 t3 t4 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-xrt5 t4 VFB VSS sky130_fd_pr__res_high_po w=0.35 l=60
+* 66/0.35 um units of 66.6 kohm, 1.87 Mohm in all for 0.78 uA, under 1 uA with the low resistor corner
+xrt1 VMID t1 VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xrt2 t1 t2 VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xrt3 t2 t3 VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xrt4 t3 t4 VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xrt5 t4 VFB VSS sky130_fd_pr__res_high_po w=0.35 l=66
 
 * lower string, 23 units
-xrb1 VFB b1 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-xrb2 b1 b2 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-xrb3 b2 b3 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-xrb4 b3 b4 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-xrb5 b4 b5 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-xrb6 b5 b6 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-xrb7 b6 b7 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-xrb8 b7 b8 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-xrb9 b8 b9 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-xrb10 b9 b10 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-xrb11 b10 b11 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-xrb12 b11 b12 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-xrb13 b12 b13 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-xrb14 b13 b14 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-xrb15 b14 b15 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-xrb16 b15 b16 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-xrb17 b16 b17 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-xrb18 b17 b18 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-xrb19 b18 b19 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-xrb20 b19 b20 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-xrb21 b20 b21 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-xrb22 b21 b22 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-xrb23 b22 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=60
+xrb1 VFB b1 VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xrb2 b1 b2 VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xrb3 b2 b3 VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xrb4 b3 b4 VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xrb5 b4 b5 VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xrb6 b5 b6 VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xrb7 b6 b7 VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xrb8 b7 b8 VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xrb9 b8 b9 VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xrb10 b9 b10 VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xrb11 b10 b11 VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xrb12 b11 b12 VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xrb13 b12 b13 VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xrb14 b13 b14 VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xrb15 b14 b15 VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xrb16 b15 b16 VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xrb17 b16 b17 VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xrb18 b17 b18 VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xrb19 b18 b19 VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xrb20 b19 b20 VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xrb21 b20 b21 VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xrb22 b21 b22 VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xrb23 b22 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=66
 
 * upper capacitor, 25 units of 10 x 10 um (0.21 pF each)
 * 23 upper to 5 lower would set ctop rtop equal to cbot rbot. the two extra units cancel the

@@ -49,7 +49,7 @@ sizes).
 Kickback
 --------
 
-INN reaches the gate of its input devices through four res_high_po units (242 kohm) and
+INN reaches the gate of its input devices through four res_high_po units (266 kohm, the same units as the divider's) and
 sees 30 cap_mim_m3_1 units of 10 x 10 um (6.3 pF) there, the same units as the divider
 places on INP. With the 10 kohm outside, this copies the divider's source impedance, so
 the charge that each evaluation takes from the gates moves both inputs alike, in step and
@@ -101,7 +101,7 @@ latch, and its cause was not traced.
 =================================  =============================  ==================
 Item                               Figure                         Command
 =================================  =============================  ==================
-bounding box                       86.0 x 151.2 um (13,002 um2)   ``signoff run signoff/comparator.toml``
+bounding box                       86.0 x 157.2 um (13,518 um2)   ``signoff run signoff/comparator.toml``
 Magic DRC in the script            0 rules violated               ``make layout``
 DRC (KLayout deck, Magic)          pass                           ``signoff run signoff/comparator.toml``
 LVS                                match                          ``signoff run signoff/comparator.toml``

@@ -381,15 +381,15 @@ rect metal3 [expr {$xvss - 0.15}] $ylink [expr {$xvss + 0.15}] $y(c0.VSS)
 
 # inn resistors in series, beside the capacitor
 set rx [expr {38.58 + $shift + 2.5}]
-set ry [expr {$yarray - 0.8 - 32.645}]
+set ry [expr {$yarray - 0.8 - 35.645}]
 foreach name {xri1 xri2 xri3 xri4} {
-    box [expr {$rx - 0.74}]um [expr {$ry - 32.645}]um [expr {$rx - 0.74}]um [expr {$ry - 32.645}]um
-    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name w 0.35 l 60
+    box [expr {$rx - 0.74}]um [expr {$ry - 35.645}]um [expr {$rx - 0.74}]um [expr {$ry - 35.645}]um
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name w 0.35 l 66
     set res($name) $rx
     set rx [expr {$rx + 1.48}]
 }
-set rtop [expr {$ry + 31.0}]
-set rbottom [expr {$ry - 31.0}]
+set rtop [expr {$ry + 34.0}]
+set rbottom [expr {$ry - 34.0}]
 rect metal1 $res(xri1) [expr {$rbottom - 0.15}] $res(xri2) [expr {$rbottom + 0.15}]
 rect metal1 $res(xri2) [expr {$rtop - 0.15}] $res(xri3) [expr {$rtop + 0.15}]
 rect metal1 $res(xri3) [expr {$rbottom - 0.15}] $res(xri4) [expr {$rbottom + 0.15}]
