@@ -2,8 +2,9 @@ Crossings
 =========
 
 This file is written by ``make crossings`` (``crossings/run.py``), so edit the script
-rather than the file. Each block's shortest benches were run once on the schematics, outside
-CI, at the crossings of the specification's ranges below. The corner names are those of
+rather than the file. Each block's shortest benches were run once, outside
+CI, at the crossings of the specification's ranges below, on the schematics and on the
+extracted comparator. The corner names are those of
 ``crossings/kolra.toml``, and each table names the command that made it.
 
 .. list-table::
@@ -291,33 +292,33 @@ divider_ratio (divider)
      - current_ua
    * - slow_hot
      - 0.8214
-     - 0.4744
-     - 0.7555
+     - 1.045
+     - 0.6878
    * - fast_cold
      - 0.8214
-     - 0.1589
-     - 1.003
+     - 0.6159
+     - 0.9128
    * - slow_cold_high_supply
      - 0.8214
-     - 0.4928
-     - 0.8032
+     - 1.07
+     - 0.7312
    * - fast_hot_low_supply
      - 0.8214
-     - 0.1449
-     - 0.9431
+     - 0.5969
+     - 0.8586
    * - slow_passives_low
      - 0.8214
-     - 0.4884
-     - 1.072
+     - 1.062
+     - 0.9763
    * - fast_passives_high
      - 0.8214
-     - 0.1452
-     - 0.7064
+     - 0.5986
+     - 0.643
 
 Rows of ``signoff/kolra.toml`` on these figures, as signoff printed them:
 
-- row divider_tracking, met on the schematic: 0.492776 % (at most 2) at slow_cold_high_supply; 6 values from 0.14492 to 0.49278
-- row divider_current, missed on the schematic: 1.0723 uA (at most 1) at slow_passives_low; 6 values from 0.70636 to 1.0723, 2 outside
+- row divider_tracking, met on the schematic: 1.0696 % (at most 2) at slow_cold_high_supply; 6 values from 0.59694 to 1.0696
+- row divider_current, met on the schematic: 0.9763 uA (at most 1) at slow_passives_low; 6 values from 0.64304 to 0.9763
 
 comparator_speed (comparator)
 -----------------------------
@@ -331,27 +332,27 @@ comparator_speed (comparator)
      - decision_ns
      - power_uw
    * - slow_hot
-     - 2.652
-     - 9.652
+     - 1.863
+     - 9.837
    * - fast_cold
-     - 1.283
-     - 13.88
+     - 0.8975
+     - 15
    * - slow_cold_high_supply
-     - 1.737
+     - 1.157
      - 13.53
    * - fast_hot_low_supply
-     - 2.063
-     - 10.21
+     - 1.601
+     - 10.86
    * - slow_passives_low
-     - 2.636
-     - 9.13
+     - 1.912
+     - 9.184
    * - fast_passives_high
-     - 1.492
-     - 16.3
+     - 1.076
+     - 18.38
 
 Rows of ``signoff/kolra.toml`` on these figures, as signoff printed them:
 
-- row comparator_decision, missed on the schematic: 2.6523 ns (at most 2) at slow_hot; 6 values from 1.2832 to 2.6523, 3 outside
+- row comparator_decision, met on the schematic: 1.91164 ns (at most 2) at slow_passives_low; 6 values from 0.89747 to 1.9116
 
 ldo_loop (ldo)
 --------------
@@ -365,100 +366,100 @@ ldo_loop (ldo)
      - phase_margin_deg
      - unity_gain_mhz
    * - slow_hot iload=10u
-     - 53.32
-     - 0.5728
+     - 52.02
+     - 0.6081
    * - slow_hot iload=1m
-     - 73.51
-     - 1.526
+     - 71.74
+     - 1.678
    * - fast_cold iload=10u
-     - 58.99
-     - 0.7088
+     - 59.97
+     - 0.7148
    * - fast_cold iload=1m
-     - 62.96
-     - 2.462
+     - 61.96
+     - 2.605
    * - slow_cold_high_supply iload=10u
-     - 57.03
-     - 0.9741
+     - 57.05
+     - 1.112
    * - slow_cold_high_supply iload=1m
-     - 62.09
-     - 3.029
+     - 60.82
+     - 3.304
    * - fast_hot_low_supply iload=10u
-     - 58.6
-     - 0.3061
+     - 59.11
+     - 0.293
    * - fast_hot_low_supply iload=1m
-     - 74.18
-     - 1.209
+     - 73.14
+     - 1.287
    * - slow_passives_low iload=10u
-     - 58.43
-     - 0.9748
+     - 58.32
+     - 1.099
    * - slow_passives_low iload=1m
-     - 65.44
-     - 2.81
+     - 64.12
+     - 3.089
    * - fast_passives_high iload=10u
-     - 56.97
-     - 0.2888
+     - 57.58
+     - 0.2753
    * - fast_passives_high iload=1m
-     - 69.34
-     - 1.383
+     - 68.32
+     - 1.461
    * - slow_hot iload=30u
-     - 54.54
-     - 0.7496
+     - 53.51
+     - 0.7762
    * - slow_hot iload=100u
-     - 53.99
-     - 1.003
+     - 52.98
+     - 1.03
    * - slow_hot iload=300u
-     - 53.67
-     - 1.395
+     - 52.53
+     - 1.444
    * - fast_cold iload=30u
-     - 58.8
-     - 0.9423
+     - 58.92
+     - 0.9479
    * - fast_cold iload=100u
-     - 56.51
-     - 1.3
+     - 55.9
+     - 1.314
    * - fast_cold iload=300u
-     - 54.39
-     - 1.82
+     - 53.41
+     - 1.861
    * - slow_cold_high_supply iload=30u
-     - 57.09
-     - 1.205
+     - 56.74
+     - 1.327
    * - slow_cold_high_supply iload=100u
-     - 55.03
-     - 1.597
+     - 54.2
+     - 1.721
    * - slow_cold_high_supply iload=300u
-     - 53.28
-     - 2.224
+     - 52.23
+     - 2.372
    * - fast_hot_low_supply iload=30u
-     - 58.55
-     - 0.5185
+     - 58.3
+     - 0.4972
    * - fast_hot_low_supply iload=100u
-     - 56.95
-     - 0.7857
+     - 56.16
+     - 0.7645
    * - fast_hot_low_supply iload=300u
-     - 55.91
-     - 1.127
+     - 54.94
+     - 1.129
    * - slow_passives_low iload=30u
-     - 57.38
-     - 1.212
+     - 56.96
+     - 1.321
    * - slow_passives_low iload=100u
-     - 54.85
-     - 1.599
+     - 53.9
+     - 1.713
    * - slow_passives_low iload=300u
-     - 53.58
-     - 2.2
+     - 52.35
+     - 2.339
    * - fast_passives_high iload=30u
-     - 57.7
-     - 0.4952
+     - 57.44
+     - 0.4734
    * - fast_passives_high iload=100u
-     - 56.48
-     - 0.7696
+     - 55.67
+     - 0.746
    * - fast_passives_high iload=300u
-     - 54.95
-     - 1.139
+     - 53.97
+     - 1.138
 
 Rows of ``signoff/kolra.toml`` on these figures, as signoff printed them:
 
-- row ldo_stability, met on the schematic: 53.3233 deg (at least 45) at slow_hot iload=10u; 12 values from 53.323 to 74.177
-- row ldo_stability_sweep, met on the schematic: 53.2829 deg (at least 50) at slow_cold_high_supply iload=300u; 30 values from 53.283 to 74.177
+- row ldo_stability, met on the schematic: 52.0229 deg (at least 45) at slow_hot iload=10u; 12 values from 52.023 to 73.135
+- row ldo_stability_sweep, met on the schematic: 52.0229 deg (at least 50) at slow_hot iload=10u; 30 values from 52.023 to 73.135
 
 ldo_psrr (ldo)
 --------------
@@ -473,36 +474,36 @@ ldo_psrr (ldo)
      - psrr_1m_db
      - dropout_mv
    * - slow_hot
-     - 39.77
-     - 11.29
-     - 79.23
+     - 41.88
+     - 12.03
+     - 65.68
    * - fast_cold
-     - 55.14
-     - 20.69
-     - 41.04
+     - 55.99
+     - 21.35
+     - 36.29
    * - slow_cold_high_supply
-     - 56.34
-     - 22.36
-     - 47.38
+     - 57.51
+     - 23.39
+     - 37.77
    * - fast_hot_low_supply
-     - 39.47
-     - 10.28
-     - 67.79
+     - 40.83
+     - 10.66
+     - 61.69
    * - slow_passives_low
-     - 50.03
-     - 19.36
-     - 50.65
+     - 51.79
+     - 20.4
+     - 40.07
    * - fast_passives_high
-     - 45
-     - 12.52
-     - 64.84
+     - 45.73
+     - 12.93
+     - 59.32
 
 Rows of ``signoff/kolra.toml`` on these figures, as signoff printed them:
 
-- row ldo_rejection, missed on the schematic: 39.47367 dB (at least 40) at fast_hot_low_supply; 6 values from 39.474 to 56.336, 2 outside
-- row ldo_rejection_1mhz, missed on the schematic: 10.27815 dB (at least 20) at fast_hot_low_supply; 6 values from 10.278 to 22.356, 4 outside
-- row dropout, met on the schematic: 79.229 mV (at most 110) at slow_hot; 6 values from 41.037 to 79.229
-- row dropout_slow, met on the schematic: 79.229 mV (at most 150) at slow_hot; 6 values from 41.037 to 79.229
+- row ldo_rejection, met on the schematic: 40.83084 dB (at least 40) at fast_hot_low_supply; 6 values from 40.831 to 57.513
+- row ldo_rejection_1mhz, missed on the schematic: 10.65884 dB (at least 20) at fast_hot_low_supply; 6 values from 10.659 to 23.385, 3 outside
+- row dropout, met on the schematic: 65.676 mV (at most 110) at slow_hot; 6 values from 36.29 to 65.676
+- row dropout_slow, met on the schematic: 65.676 mV (at most 150) at slow_hot; 6 values from 36.29 to 65.676
 
 Rows missed at the crossings
 ----------------------------
@@ -510,10 +511,7 @@ Rows missed at the crossings
 - row switch_s1, missed: 37.4813 ohm (at most 30) at slow_hot; 6 values from 20.48 to 37.481, 2 outside
 - row switch_s2, missed: 34.518 ohm (at most 30) at slow_hot; 6 values from 8.8927 to 34.518, 1 outside
 - row switch_s4, missed: 31.5464 ohm (at most 30) at slow_hot; 6 values from 17.427 to 31.546, 1 outside
-- row divider_current, missed on the schematic: 1.0723 uA (at most 1) at slow_passives_low; 6 values from 0.70636 to 1.0723, 2 outside
-- row comparator_decision, missed on the schematic: 2.6523 ns (at most 2) at slow_hot; 6 values from 1.2832 to 2.6523, 3 outside
-- row ldo_rejection, missed on the schematic: 39.47367 dB (at least 40) at fast_hot_low_supply; 6 values from 39.474 to 56.336, 2 outside
-- row ldo_rejection_1mhz, missed on the schematic: 10.27815 dB (at least 20) at fast_hot_low_supply; 6 values from 10.278 to 22.356, 4 outside
+- row ldo_rejection_1mhz, missed on the schematic: 10.65884 dB (at least 20) at fast_hot_low_supply; 6 values from 10.659 to 23.385, 3 outside
 
 Failed runs
 -----------

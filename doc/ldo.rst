@@ -160,56 +160,56 @@ reenable_2us_mv             16.4    13.3      18.1     50
 reenable_20us_mv            27.5    21.1      32.1     50
 =========================== ======= ========= ======== ================
 
-The whole circuit on transistors, from ``signoff sim signoff/kolra.toml load_steps
---corner fast_hot,slow_cold,typical``, which also runs VDD18 at 1.62 and 1.98 V for the
-row ``regulation_vdd18``. vout_error_mv is the largest deviation from 1.2 V through the
-steps.
+The whole circuit on transistors, from the clean-clone run of ``make test`` on commit
+ace83a9 (bench ``load_steps``), which also runs VDD18 at 1.62 and 1.98 V for the row
+``regulation_vdd18``. vout_error_mv is the largest deviation from 1.2 V through the
+steps. The same bench with the block alone changed, and the comparator before its third
+attempt, read 30.4 mV at fast_hot with VDD18 at 1.62 V.
 
 =========================== ======= ========= ======== ================
 Figure (load_steps)         typical slow_cold fast_hot limit / budget
 =========================== ======= ========= ======== ================
-vout_error_mv               19.0    12.9      27.7     50 / 35
-vout_error_mv, VDD18 1.62 V 20.2    12.9      30.4     50 / 35
-vout_error_mv, VDD18 1.98 V 18.1    11.3      27.7     50 / 35
-vout_drift_mv               0.05    0.10      0.66     1
-vout_drift_mv, VDD18 1.62 V 0.15    0.10      0.19     1
-vout_drift_mv, VDD18 1.98 V 0.04    0.09      0.66     1
+vout_error_mv               19.6    12.9      27.7     50 / 35
+vout_error_mv, VDD18 1.62 V 20.8    12.9      32.5     50 / 35
+vout_error_mv, VDD18 1.98 V 18.3    11.3      27.7     50 / 35
+vout_drift_mv               0.15    0.10      0.66     1
+vout_drift_mv, VDD18 1.62 V 0.17    0.10      0.65     1
+vout_drift_mv, VDD18 1.98 V 0.05    0.09      0.66     1
 =========================== ======= ========= ======== ================
 
-From ``signoff sim signoff/kolra.toml steady --corner typical,slow_cold,fast_hot``, at
-1 mA. The first three rows are at each corner's own VIN, and efficiency is also given at
+From the clean-clone run of ``make test`` on commit ace83a9 (``signoff run
+signoff/kolra.toml``, bench ``steady``), at 1 mA. The first three rows are at each corner's own VIN, and efficiency is also given at
 3.3 V.
 
 =========================== ======= ========= ======== ================
 Figure (steady)             typical slow_cold fast_hot limit / budget
 =========================== ======= ========= ======== ================
-ripple_mv                   5.2     0.2       5.9      25 / 12
-vout_drift_mv               0.06    0.05      0.05     1
+ripple_mv                   5.5     0.2       6.0      25 / 12
+vout_drift_mv               0.04    0.05      0.05     1
 load_ma                     1.00    1.00      1.00
-efficiency_pct at 3.3 V     63.4    62.8      64.0     48 / 62
+efficiency_pct at 3.3 V     63.5    62.5      63.2     48 / 62
 =========================== ======= ========= ======== ================
 
-From ``signoff sim signoff/kolra.toml idle --corner typical``, with the comparator from
-its extracted layout and no load over one burst period (45.5 us, from the first grant
-after soft start): power_uw 24.2 (limit 30, budget 20) and vout_drift_mv 0.14. The
-block with the 2.4 uA tail read 26.6 uW in the same bench, as the Kolra design review
-records. The budget row ``quiescent_budget`` is still missed. The other corners were not
+From the same run (bench ``idle``, typical), with the comparator from its extracted
+layout and no load over one burst period (46.9 us, from the first grant after soft
+start): power_uw 24.2 (limit 30, budget 20) and vout_drift_mv 0.20. The block with the
+2.4 uA tail read 26.6 uW in the same bench in the clean-clone run of commit 38420df. The budget row ``quiescent_budget`` is still missed. The other corners were not
 run.
 
-From ``signoff sim signoff/kolra.toml startup --corner typical,slow_cold,fast_hot``,
-which also runs the rows' supply crossings at each of those corners. settle_us and
+From the same run (bench ``startup``), which also runs the rows' supply crossings at
+slow_cold and fast_hot. settle_us and
 settle_1pct_us count from EN until VOUT stays within 3% and 1% of 1.2 V at 1 mA.
 
 ================================ ======= ========= ======== ================
 Figure (startup)                 typical slow_cold fast_hot limit / budget
 ================================ ======= ========= ======== ================
-settle_us                        1.33    1.69      1.28     10 / 7
-settle_1pct_us                   1.95    2.39      1.34     10
-settle_again_us                  1.55    1.75      1.37
-settle_us, VIN 3.6 V, VDD18 1.62 1.67    1.28      1.54     10
-settle_1pct_us, same             2.16    2.23      2.06     10
-settle_us, VIN 3.0 V, VDD18 1.98 1.56    1.54      1.58     10
-settle_1pct_us, same             1.72    1.93      2.21     10
+settle_us                        1.30    1.55      1.28     10 / 7
+settle_1pct_us                   1.71    2.34      1.32     10
+settle_again_us                  1.55    1.68      1.34
+settle_us, VIN 3.6 V, VDD18 1.62 not run 1.18      1.52     10
+settle_1pct_us, same             not run 2.10      1.93     10
+settle_us, VIN 3.0 V, VDD18 1.98 not run 1.55      1.57     10
+settle_1pct_us, same             not run 1.83      2.26     10
 ================================ ======= ========= ======== ================
 
 At the crossings of the specification's ranges with the least loop gain, from ``signoff
@@ -226,8 +226,6 @@ phase_margin_deg, lowest    52.0     54.9                45 / 50
 load of the lowest margin   10 uA    300 uA
 =========================== ======== =================== ================
 
-The startup table and the steady table above were made with the block before its
-reference and tail were resized (2.4 uA tail, 2.2 uA reference) and were not run again.
 Not run: mismatch samples, VDD18 rejection and noise, and ``ldo_enable`` and the whole
 circuit at the specification's crossings other than the start-up rows. The rejection
 from 1 to 8 MHz misses the 30 dB budget at every corner, the 1 MHz stretch row misses at

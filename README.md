@@ -17,21 +17,21 @@ Every analog block is a hand-written SPICE subcircuit on the sky130A PDK. The bu
 
 ## Results
 
-Figures are the worst over the three locked corners (typical; slow and cold at 3.0 V and 1.62 V; fast and hot at 3.6 V and 1.98 V) from the run `signoff run signoff/kolra.toml` of this tree in `make test`, from a clean clone. The comparator is drawn, and every bench simulates its extracted netlist (capacitance only). The other blocks are schematics with junction areas and estimated wire loads. The Python model does not exist yet. `signoff run signoff/comparator.toml` of the same tree passes DRC, LVS and the offset row on the drawn comparator alone (SIGNOFF PASS).
+Figures are the worst over the three locked corners (typical; slow and cold at 3.0 V and 1.62 V; fast and hot at 3.6 V and 1.98 V) from the run `signoff run signoff/kolra.toml` in `make test` of commit ace83a9, from a clean clone (`.ci/run`, 1423 s of wall time on 8 cores). The comparator is drawn, and every bench simulates its extracted netlist (capacitance only). The other blocks are schematics with junction areas and estimated wire loads. The Python model does not exist yet. `signoff run signoff/comparator.toml` in the same run passes DRC, LVS and the offset row on the drawn comparator alone (SIGNOFF PASS).
 
 | Row | Limit | Figure | Where | From |
 |---|---|---|---|---|
-| output within 1.2 V, static and through 10 uA to 1 mA steps | at most 50 mV | 26.6 mV | fast_hot | transistors |
-| the same, typical corner | at most 50 mV | 19.0 mV | typical | transistors |
-| output ripple at 1 mA | at most 25 mV | 5.9 mV | fast_hot | transistors |
+| output within 1.2 V, static and through 10 uA to 1 mA steps | at most 50 mV | 27.7 mV | fast_hot | transistors |
+| the same, typical corner | at most 50 mV | 19.6 mV | typical | transistors |
+| output ripple at 1 mA | at most 25 mV | 6.0 mV | fast_hot | transistors |
 | efficiency at 1 mA and 3.3 V | at least 48% | 62.5% | slow_cold at 3.3 V | transistors |
-| efficiency at 1 mA and 3.3 V, stretch | at least 58% | 63.1% | typical | transistors |
-| no-load power | at most 30 uW | 26.6 uW | typical | transistors |
-| comparator offset, worst of 20 seeds | at most 12 mV | 5.69 mV | fast_hot, seed 9 | extracted layout |
-| LDO rejection at 10 kHz and 1 mA | at least 40 dB | 45.6 dB | fast_hot | schematic |
-| LDO rejection at 1 MHz and 1 mA, stretch | at least 20 dB | 13.0 dB (missed) | fast_hot | schematic |
-| start-up to within 3% at 1 mA | at most 10 us | 1.69 us | slow_cold | transistors |
-| LDO phase margin at 10 uA and 1 mA | at least 45 deg | 56.7 deg | fast_hot, 10 uA | schematic |
+| efficiency at 1 mA and 3.3 V, stretch | at least 58% | 63.5% | typical | transistors |
+| no-load power | at most 30 uW | 24.2 uW | typical | transistors |
+| comparator offset, worst of 20 seeds | at most 12 mV | 6.15 mV | typical, seed 17 | extracted layout |
+| LDO rejection at 10 kHz and 1 mA | at least 40 dB | 46.4 dB | fast_hot | schematic |
+| LDO rejection at 1 MHz and 1 mA, stretch | at least 20 dB | 13.4 dB (missed, 19.8 dB at best) | fast_hot | schematic |
+| start-up to within 3% at 1 mA | at most 10 us | 1.55 us | slow_cold | transistors |
+| LDO phase margin at 10 uA and 1 mA | at least 45 deg | 57.1 deg | typical, 10 uA | schematic |
 | model against transistors on efficiency | at most 3 points | not measured | | the model is not built |
 | controller bench, reset test, routing and slack | | not measured | | not built |
 
@@ -39,30 +39,32 @@ The project's own rows, from the same run:
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| LDO phase margin at 10, 30, 100, 300 uA and 1 mA | at least 50 deg | 53.6 deg | slow_cold, 300 uA |
-| load steps, the plan's budget | at most 35 mV | 26.6 mV | fast_hot |
-| load steps with VDD18 at 1.62 and 1.98 V | at most 35 mV | 29.0 mV | fast_hot, 1.62 V |
-| start-up to within 1% at 1 mA | at most 10 us | 2.39 us | slow_cold |
-| VOUT drift before the measuring window (load steps, steady, idle) | at most 1 mV | 0.74 mV | fast_hot, load steps |
-| no-load power, the plan's budget | at most 20 uW | 26.6 uW (missed) | typical |
-| VOUT with EN low, no load, VMID near 1.8 V | at most 50 mV | 39.2 mV | fast_hot |
-| VOUT after enable and re-enable at 10 uA | at most 50 mV | 32.7 mV | fast_hot, first enable |
-| comparator decision at 1 mV of overdrive | at most 2 ns | 2.64 ns (missed) | slow_cold |
-| comparator hysteresis, 20 seeds | 5 to 10 mV | 4.56 to 10.93 mV (missed) | slow_cold, fast_hot |
+| LDO phase margin at 10, 30, 100, 300 uA and 1 mA | at least 50 deg | 52.4 deg | slow_cold, 300 uA |
+| load steps, the plan's budget | at most 35 mV | 27.7 mV | fast_hot |
+| load steps with VDD18 at 1.62 and 1.98 V | at most 35 mV | 32.5 mV | fast_hot, 1.62 V |
+| start-up to within 1% at 1 mA | at most 10 us | 2.34 us | slow_cold |
+| VOUT drift before the measuring window (load steps, steady, idle) | at most 1 mV | 0.66 mV | fast_hot, load steps |
+| no-load power, the plan's budget | at most 20 uW | 24.2 uW (missed) | typical |
+| VOUT with EN low, no load, VMID near 1.8 V | at most 50 mV | 39.3 mV | fast_hot |
+| VOUT after enable and re-enable at 10 uA | at most 50 mV | 32.1 mV | fast_hot, re-enable after 20 us |
+| comparator decision at 1 mV of overdrive | at most 2 ns | 1.91 ns | slow_cold |
+| comparator hysteresis, 20 seeds | 5 to 10 mV | 5.63 to 9.61 mV | slow_cold, fast_hot |
 | switch on-resistance (S1, S2 and S3, S4) | at most 30 ohm | 29.0 ohm | fast_hot, S1 |
 | stage output resistance at 1 mA | at most 100 ohm | 73.3 ohm | slow_cold |
 | energy per granted cycle at 3.3 V | at most 35 pJ | 34.4 pJ | fast_hot |
-| LDO dropout at 1 mA | at most 110 mV (150 at slow_cold) | 57.4 mV (63.9 at slow_cold) | typical |
-| LDO ramps with VMID held still | at most 35 mV | 25.1 mV | fast_hot |
-| LDO bias from VDD18 with no load | at most 2 uW | 7.6 uW (missed) | typical |
-| divider ratio at 1 MHz against DC | at most 2% | 0.49% | slow_cold |
-| divider current | at most 1 uA | 0.94 uA | fast_hot |
+| LDO dropout at 1 mA | at most 110 mV (150 at slow_cold) | 49.4 mV (49.1 at slow_cold) | typical |
+| LDO ramps with VMID held still | at most 35 mV | 25.9 mV | fast_hot |
+| LDO bias from VDD18 with no load | at most 2 uW | 4.2 uW (missed) | typical |
+| divider ratio at 1 MHz against DC | at most 2% | 1.07% | slow_cold |
+| divider current | at most 1 uA | 0.86 uA | fast_hot |
 | VIN current and highest VMID with VDD18 at 0 | at most 10 uA, 1.98 V | 0.006 uA, 0.004 V | fast_hot |
 | dead time, VIN and VDD18 at both ends | at least 1 ns | 1.67 ns | slow_cold, 3.6 V, 1.98 V |
-| start-up at 3.6 V with 1.62 V, and at 3.0 V with 1.98 V | at most 10 us | 1.58 us | fast_hot, 3.0 V, 1.98 V |
+| start-up at 3.6 V with 1.62 V, and at 3.0 V with 1.98 V | at most 10 us | 1.57 us | fast_hot, 3.0 V, 1.98 V |
 | VDD18 at which the stage leaves its all-off state | at most 1.62 V | 1.06 V | slow_cold |
 
-The hysteresis figures come from the run logs of the offset row's 60 samples in that run. The comparator draws 11.6 uW at typical after extraction against the plan's 5 uW, and this puts the no-load power over the plan's budget while it meets the specification's limit. The crossings of the specification's ranges are recorded in `doc/crossings.rst` (`make crossings`), and the rows that miss there are listed in `signoff/pending`. The drawn comparator measures 86 x 154 um (13,263 um2).
+The hysteresis figures come from the run logs of the offset row's 60 samples in that run. The extracted comparator draws 11.8 uW at typical against the plan's 5 uW, and the LDO's bias 4.2 uW against 2 uW, which together put the no-load power over the plan's budget while it meets the specification's limit. The attempts on both are recorded in the comparator's and the LDO's documents. The crossings of the specification's ranges are recorded in `doc/crossings.rst` (`make crossings`), and the rows that miss there are listed in `signoff/pending`. The drawn comparator measures 86.0 x 157.2 um (13,518 um2).
+
+The whole-circuit testbenches use ngspice's KLU solver, which gave the same figures as the default solver to every printed digit for `load_steps` at fast_hot and `startup` at slow_cold (`signoff sim`, against the clean-clone run of commit 38420df), in about 10% less time.
 
 What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
