@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFFS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 
-.PHONY: all layout run crossings signoff check test clean $(SIGNOFFS)
+.PHONY: all layout run crossings signoff check test datasheet clean $(SIGNOFFS)
 
 all: $(BUILD)/burst_ctrl layout
 
@@ -37,6 +37,13 @@ signoff: all
 
 $(SIGNOFFS): signoff-%:
 	signoff run signoff/$*.toml
+
+# reference manual from a whole signoff run; make -o signoff datasheet renders the last run again
+RUN_LABEL = the signoff run of commit $(shell git rev-parse --short HEAD)$(if $(shell git status --porcelain --untracked-files=no), with local changes)
+
+datasheet: signoff $(VENV)/ready
+	$(PYTHON) datasheet/curves.py $(BUILD)/signoff/kolra/spec --label "$(RUN_LABEL)"
+	$(PYTHON) datasheet/render.py --label "$(RUN_LABEL)"
 
 check: all $(VENV)/ready
 	$(PYTHON) -m pytest -q tests

@@ -33,5 +33,8 @@ let unity_gain_mhz = ugf/1e6
 let phase_margin_deg = 180+ph_at_ugf
 echo "unity_gain_mhz = $&unity_gain_mhz"
 echo "phase_margin_deg = $&phase_margin_deg"
+
+* gain and phase for the datasheet
+wrdata loop.txt mag ph
 .endc
 .end

@@ -26,6 +26,7 @@ meas ac psrr_1m_db find rej at=1Meg
 meas ac psrr_2m_db find rej at=2Meg
 meas ac psrr_8m_db find rej at=8Meg
 meas ac psrr_min_db min rej from=1Meg to=8Meg
+wrdata rejection.txt rej
 
 tran 1n 40u
 meas tran vout_rest avg v(vout) from=15u to=19.9u

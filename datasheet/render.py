@@ -1,0 +1,218 @@
+import argparse
+import re
+import sys
+import tomllib
+from pathlib import Path
+from string import Template
+
+SHOWN_BY = {
+    "transistors": "transistors, comparator extracted",
+    "schematic": "schematic",
+    "extracted layout": "extracted layout",
+}
+BENCH_SHOWN_BY = {
+    "model": "model against transistors",
+    "logic": "RTL and netlist in Icarus",
+    "flow": "routed netlist in OpenSTA",
+    "comparator": "drawn layout",
+}
+UNIT_WORDS = {"points": "points"}
+PARENTHESIS = re.compile(r"^(.*?)\s*\(([^()]*)\)$")
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+
+def rows_of(config):
+    """Rows of a configuration and the files it includes, with where each was written."""
+    rows = []
+    data = tomllib.loads(Path(config).read_text())
+    if "include" in data:
+        for row in rows_of(data["include"]):
+            rows.append(row)
+    locked = Path(config).name.endswith(".limits.toml")
+    for row in data.get("spec", []):
+        rows.append(dict(row, locked=locked))
+    return rows
+
+
+def read_table(path):
+    """signoff's spec/table.md, as a list of dicts by its header."""
+    lines = [line for line in Path(path).read_text().splitlines() if line.strip()]
+    if len(lines) < 2 or not lines[0].startswith("| Row |"):
+        raise ValueError(f"{path}: not a signoff spec table")
+    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    table = []
+    for number, line in enumerate(lines[2:], 3):
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != len(header):
+            raise ValueError(f"{path}:{number}: {len(cells)} cells under {len(header)} headings")
+        table.append(dict(zip(header, cells)))
+    return table
+
+
+def split_about(row):
+    match = PARENTHESIS.match(row["about"])
+    if match and match.group(2) in SHOWN_BY:
+        return match.group(1), SHOWN_BY[match.group(2)]
+    bench = row["figure"].split(".")[0]
+    if bench not in BENCH_SHOWN_BY:
+        raise ValueError(f"row {row['name']}: no way to tell what shows it")
+    return row["about"], BENCH_SHOWN_BY[bench]
+
+
+def best(row, entry):
+    """Best figure over the corners: the least under a max, the greatest over a min."""
+    if "max" in row and "min" in row:
+        return None
+    return entry["Least"] if "max" in row else entry["Greatest"]
+
+
+def judged(rows, table):
+    by_about = {entry["Row"]: entry for entry in table}
+    result = []
+    for row in rows:
+        if row["about"] not in by_about:
+            raise ValueError(f"row {row['name']} is missing from the run's table")
+        entry = by_about[row["about"]]
+        description, shown = split_about(row)
+        result.append(dict(row, entry=entry, description=description, shown=shown))
+    return result
+
+
+def with_unit(value, row):
+    unit = row.get("unit", "")
+    return f"{value} {unit}".strip()
+
+
+def limit_text(row, entry):
+    unit = row.get("unit", "")
+    return entry["Limit"] if not unit else f"{entry['Limit']} {unit}"
+
+
+def list_table(headings, lines):
+    text = [".. list-table::", "   :header-rows: 1", ""]
+    for cells in [headings] + lines:
+        text.append("   * - " + cells[0])
+        text.extend("     - " + cell for cell in cells[1:])
+    return "\n".join(text)
+
+
+def rows_table(rows):
+    lines = []
+    for row in rows:
+        entry = row["entry"]
+        lines.append([
+            row["description"][0].upper() + row["description"][1:],
+            limit_text(row, entry),
+            with_unit(entry["Worst"], row),
+            entry["Where"],
+            row["shown"],
+            entry["Status"],
+        ])
+    return list_table(["Row", "Limit", "Worst", "Where", "Shown by", "Status"], lines)
+
+
+def misses(rows):
+    lines = []
+    for row in rows:
+        status = row["entry"]["Status"]
+        if status.startswith("met") or status.startswith("measured"):
+            continue
+        figure = best(row, row["entry"])
+        lines.append([
+            row["name"],
+            limit_text(row, row["entry"]),
+            with_unit(row["entry"]["Worst"], row),
+            "" if figure is None else with_unit(figure, row),
+            status,
+        ])
+    if not lines:
+        return "Every row of the run is met."
+    return list_table(["Row", "Limit", "Worst", "Best over the corners", "Status"], lines)
+
+
+def pending(path):
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        if not line.strip():
+            continue
+        key, _, reason = line.partition(" ")
+        if not reason.strip():
+            raise ValueError(f"{path}: row {key} has no reason")
+        lines.append([f"``{key}``", reason.strip()])
+    return list_table(["Pending row", "Reason"], lines)
+
+
+def logical_lines(text):
+    merged = []
+    for line in text.splitlines():
+        line = re.split(r";|(?<=\s)\$", line, maxsplit=1)[0].rstrip()
+        if line.startswith("+") and merged:
+            merged[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            merged.append(line.strip())
+    return merged
+
+
+def mim_area(text):
+    """Drawn MIM area of a netlist in um2, from each cap_mim_m3_1 unit's w and l."""
+    area = 0.0
+    for line in logical_lines(text):
+        if line[0].lower() != "x" or MIM not in line.split():
+            continue
+        sizes = dict(re.findall(r"\b([wl])\s*=\s*([0-9.eE+-]+)", line))
+        if set(sizes) != {"w", "l"}:
+            raise ValueError(f"MIM unit without w and l: {line}")
+        area += float(sizes["w"]) * float(sizes["l"])
+    return area
+
+
+def mim_table(blocks):
+    lines = []
+    total = 0.0
+    for path in blocks:
+        area = mim_area(Path(path).read_text())
+        if area:
+            lines.append([Path(path).stem, f"{area / 1e6:.3f}"])
+            total += area
+    lines.append(["all blocks", f"{total / 1e6:.3f}"])
+    return list_table(["Block", "MIM area (mm2)"], lines)
+
+
+def printed(log, name):
+    """A figure that a bench printed as 'name = number' in its log."""
+    values = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", Path(log).read_text(), re.M)
+    if len(values) != 1:
+        raise ValueError(f"{log}: {name} printed {len(values)} times")
+    return float(values[0])
+
+
+def main(argv):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--template", default="datasheet/template.rst")
+    parser.add_argument("--out", default="doc/datasheet.rst")
+    parser.add_argument("--runs", default="build/signoff")
+    parser.add_argument("--label", required=True, help="the run, as the datasheet names it")
+    arguments = parser.parse_args(argv)
+    runs = Path(arguments.runs)
+
+    kolra = judged(rows_of("signoff/kolra.toml"), read_table(runs / "kolra/spec/table.md"))
+    comparator = judged(rows_of("signoff/comparator.toml"), read_table(runs / "comparator/spec/table.md"))
+    area = next(row for row in comparator if row["figure"] == "comparator.area_um2")
+
+    values = {
+        "label": arguments.label,
+        "binding": rows_table([row for row in kolra if row["locked"] and not row.get("stretch")]),
+        "stretch": rows_table([row for row in kolra if row.get("stretch")]),
+        "budgets": rows_table([row for row in kolra if not row["locked"]]),
+        "comparator": rows_table([row for row in comparator if row["figure"] != "comparator.area_um2"]),
+        "comparator_area": f"{float(area['entry']['Worst']):,.0f}",
+        "mim": mim_table(sorted(Path("blocks").glob("*.sp"))),
+        "misses": misses(kolra + comparator),
+        "pending": pending("signoff/pending"),
+    }
+    text = Template(Path(arguments.template).read_text()).substitute(values)
+    Path(arguments.out).write_text(text)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

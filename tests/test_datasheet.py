@@ -1,0 +1,126 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "datasheet"))
+
+import curves  # noqa: E402
+import render  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases" / "datasheet"
+
+RIPPLE = {
+    "name": "ripple",
+    "figure": "steady.ripple_mv",
+    "max": 25,
+    "unit": "mV",
+    "about": "output ripple peak to peak at 1 mA (transistors)",
+}
+EFFICIENCY = {
+    "name": "efficiency",
+    "figure": "steady.efficiency_pct",
+    "min": 48,
+    "unit": "%",
+    "about": "efficiency at 1 mA and 3.3 V, counting the 3.3 V and 1.8 V rails (transistors)",
+}
+REJECTION = {
+    "name": "ldo_rejection_1mhz",
+    "figure": "ldo_psrr.psrr_1m_db",
+    "min": 20,
+    "unit": "dB",
+    "stretch": True,
+    "about": "LDO rejection from its input at 1 MHz and 1 mA, stretch goal (schematic)",
+}
+BIAS = {
+    "name": "ldo_bias",
+    "figure": "ldo_bias.bias_vdd18_uw",
+    "max": 2,
+    "unit": "uW",
+    "about": "LDO bias power from VDD18 with no load (schematic)",
+}
+
+
+def test_table_rows():
+    table = render.read_table(CASES / "table.md")
+    assert len(table) == 4
+    assert table[1]["Worst"] == "62.53"
+    assert table[1]["Where"] == "slow_cold vdd=3.3"
+
+
+def test_garbled_table_fails():
+    with pytest.raises(ValueError):
+        render.read_table(CASES / "garbled_table.md")
+
+
+def test_missing_table_fails():
+    with pytest.raises(FileNotFoundError):
+        render.read_table(CASES / "absent.md")
+
+
+def test_other_file_is_no_table():
+    with pytest.raises(ValueError):
+        render.read_table(CASES / "mim.sp")
+
+
+def test_best_follows_the_limit():
+    entry = {"Least": "13.4", "Greatest": "19.8"}
+    assert render.best(REJECTION, entry) == "19.8"
+    assert render.best(BIAS, entry) == "13.4"
+    assert render.best(dict(BIAS, min=1), entry) is None
+
+
+def test_misses_list_only_unmet_rows():
+    rows = render.judged([RIPPLE, EFFICIENCY, REJECTION, BIAS], render.read_table(CASES / "table.md"))
+    text = render.misses(rows)
+    assert "ldo_rejection_1mhz" in text and "ldo_bias" in text
+    assert "ripple" not in text and "efficiency" not in text
+    assert "19.8 dB" in text
+
+
+def test_row_missing_from_run_fails():
+    absent = dict(RIPPLE, about="a row that the run never printed (schematic)")
+    with pytest.raises(ValueError):
+        render.judged([absent], render.read_table(CASES / "table.md"))
+
+
+def test_shown_by():
+    assert render.split_about(RIPPLE)[1] == "transistors, comparator extracted"
+    assert render.split_about(REJECTION) == (
+        "LDO rejection from its input at 1 MHz and 1 mA, stretch goal", "schematic")
+    model = {"name": "model_agreement", "figure": "model.efficiency_error_pts", "about": "model against transistors"}
+    assert render.split_about(model)[1] == "model against transistors"
+    with pytest.raises(ValueError):
+        render.split_about({"name": "x", "figure": "unknown.figure", "about": "no source"})
+
+
+def test_mim_area():
+    assert render.mim_area((CASES / "mim.sp").read_text()) == pytest.approx(700)
+
+
+def test_mim_without_length_fails():
+    with pytest.raises(ValueError):
+        render.mim_area((CASES / "mim_without_length.sp").read_text())
+
+
+def test_printed_figure():
+    assert render.printed(CASES / "bench.log", "controller_power_uw") == pytest.approx(3.25)
+    with pytest.raises(ValueError):
+        render.printed(CASES / "bench.log", "absent_figure")
+
+
+def test_pending_rows():
+    assert "``stretch_row``" in render.pending(CASES / "pending")
+    with pytest.raises(ValueError):
+        render.pending(CASES / "pending_without_reason")
+
+
+def test_wrdata_columns():
+    rows = curves.read_columns(CASES / "loop.txt", 2)
+    assert rows[1] == (1e6, [0.0, -120.0])
+
+
+def test_wrdata_short_row_fails():
+    with pytest.raises(ValueError):
+        curves.read_columns(CASES / "loop_short_row.txt", 2)
