@@ -78,9 +78,18 @@ def judged(rows, table):
     return result
 
 
+def status(entry):
+    """signoff's status without the netlist it names, since the Shown by column says that."""
+    for word in ("not measured", "measured", "missed", "met"):
+        if entry["Status"].startswith(word):
+            return word
+    raise ValueError(f"unknown status: {entry['Status']}")
+
+
 def with_unit(value, row):
-    unit = row.get("unit", "")
-    return f"{value} {unit}".strip()
+    if not value:
+        return ""
+    return f"{value} {row.get('unit', '')}".strip()
 
 
 def limit_text(row, entry):
@@ -106,7 +115,7 @@ def rows_table(rows):
             with_unit(entry["Worst"], row),
             entry["Where"],
             row["shown"],
-            entry["Status"],
+            status(entry),
         ])
     return list_table(["Row", "Limit", "Worst", "Where", "Shown by", "Status"], lines)
 
@@ -114,8 +123,8 @@ def rows_table(rows):
 def misses(rows):
     lines = []
     for row in rows:
-        status = row["entry"]["Status"]
-        if status.startswith("met") or status.startswith("measured"):
+        word = status(row["entry"])
+        if word in ("met", "measured"):
             continue
         figure = best(row, row["entry"])
         lines.append([
@@ -123,7 +132,7 @@ def misses(rows):
             limit_text(row, row["entry"]),
             with_unit(row["entry"]["Worst"], row),
             "" if figure is None else with_unit(figure, row),
-            status,
+            word,
         ])
     if not lines:
         return "Every row of the run is met."
