@@ -4,13 +4,18 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFFS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 
-.PHONY: all layout run crossings signoff check test clean $(SIGNOFFS)
+.PHONY: all layout run flow crossings signoff check test clean $(SIGNOFFS)
 
 all: $(BUILD)/burst_ctrl layout
 
-$(BUILD)/burst_ctrl: rtl/burst_ctrl.sv
+# the co-simulation runs the synthesised netlist on the kit's cell models
+$(BUILD)/burst_ctrl: rtl/burst_ctrl.sv flow/config.mk flow/constraint.sdc flow/run_flow.py benches/logic.py
 	mkdir -p $(BUILD)
-	iverilog -g2012 -o $@ $<
+	python3 benches/logic.py --image $@
+
+# the controller through the stock OpenROAD flow, printing routing, slack and power
+flow:
+	python3 flow/run_flow.py $(BUILD)/flow
 
 # comparator layout from the kit's device generators
 layout: $(BUILD)/layout/comparator.gds

@@ -1,0 +1,130 @@
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "flow"))
+
+from run_flow import synthesise  # noqa: E402
+
+RTL = ROOT / "rtl" / "burst_ctrl.sv"
+# the kit's functional models, with a short clock-to-output delay so that no flop races its neighbour
+GATE_DEFINES = ["-DFUNCTIONAL", "-DUNIT_DELAY=#0.1"]
+
+BENCHES = {
+    "check": ("burst_ctrl_tb", ["failures", "checks"]),
+    "reset": ("burst_ctrl_reset_tb", ["reset_unknowns", "reset_samples"]),
+}
+SOURCES = {
+    "check": ROOT / "benches" / "burst_ctrl_tb.sv",
+    "reset": ROOT / "benches" / "burst_ctrl_reset_tb.sv",
+}
+
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+FINISHED = re.compile(r"\$finish called at \d+")
+
+
+def cell_models():
+    kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+    return [kit / "primitives.v", kit / "sky130_fd_sc_hd.v"]
+
+
+def parse(text, names):
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match or match.group(1) not in names:
+            continue
+        name, value = match.groups()
+        if name in found:
+            raise ValueError(f"{name} printed twice")
+        if not re.fullmatch(r"\d+", value):
+            raise ValueError(f"{name} is not a count: {value!r}")
+        found[name] = int(value)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError(f"the simulation printed no {', '.join(missing)}")
+    if not FINISHED.search(text):
+        raise ValueError("the simulation did not reach its end")
+    return found
+
+
+def totals(results):
+    summed = ["failures", "checks", "reset_unknowns"]
+    total = dict.fromkeys(summed, 0)
+    for view, figures in results.items():
+        if figures["checks"] == 0 or figures["reset_samples"] == 0:
+            raise ValueError(f"the {view} made no checks")
+        for name in summed:
+            total[name] += figures[name]
+        total[f"{view}_failures"] = figures["failures"]
+        total[f"{view}_reset_unknowns"] = figures["reset_unknowns"]
+    return total
+
+
+def compile_image(out, top, sources, defines=()):
+    command = ["iverilog", "-g2012", *defines, "-s", top, "-o", str(out), *map(str, sources)]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise RuntimeError(f"iverilog failed for {top}:\n{done.stdout}{done.stderr}")
+
+
+def simulate(image, log):
+    done = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise RuntimeError(f"vvp failed on {image.name}, see {log}")
+    return done.stdout
+
+
+def views(work):
+    netlist = synthesise(work / "synth")
+    return {
+        "rtl": ([RTL], []),
+        "netlist": ([*cell_models(), netlist], GATE_DEFINES),
+    }
+
+
+def run(work):
+    work.mkdir(parents=True, exist_ok=True)
+    results = {}
+    for view, (design, defines) in views(work).items():
+        results[view] = {}
+        for bench, (top, names) in BENCHES.items():
+            image = work / f"{view}_{bench}"
+            compile_image(image, top, [SOURCES[bench], *design], defines)
+            results[view].update(parse(simulate(image, work / f"{view}_{bench}.log"), names))
+    return totals(results)
+
+
+def cosimulation_image(out):
+    out = Path(out).resolve()
+    netlist = synthesise(out.parent / "synth")
+    compile_image(out, "burst_ctrl", [*cell_models(), netlist], GATE_DEFINES)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="controller testbench and reset test, on the RTL and the netlist")
+    parser.add_argument("work", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--image", action="store_true",
+                        help="build the co-simulation image WORK from the synthesised netlist instead")
+    args = parser.parse_args()
+    if not args.work:
+        parser.error("give a work folder, or run under signoff with SIGNOFF_DIR set")
+    try:
+        if args.image:
+            cosimulation_image(args.work)
+            return 0
+        for name, value in run(Path(args.work).resolve()).items():
+            print(f"{name} = {value}")
+    except (OSError, RuntimeError, ValueError, KeyError) as error:
+        print(f"logic: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

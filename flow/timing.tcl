@@ -1,0 +1,20 @@
+# one corner a session, on the routed block and the flow's extraction
+set results $::env(KOLRA_RESULTS)
+read_db $results/6_final.odb
+read_liberty $::env(KOLRA_LIB)
+set ::clock_tree_built 1
+read_sdc $::env(KOLRA_SDC)
+read_spef $results/6_final.spef
+
+puts "corner $::env(KOLRA_CORNER)"
+report_worst_slack -max -digits 4
+report_worst_slack -min -digits 4
+report_check_types -max_slew -max_capacitance -max_fanout -violators
+report_checks -path_delay max -digits 4
+report_checks -path_delay min -digits 4
+
+# after soft start, registers hold and req changes on every other clock on average
+set_power_activity -input_ports req -activity 0.5
+set_power_activity -input_ports en -activity 0
+set_power_activity -pins [get_pins -of_objects [all_registers] -filter "direction == output"] -activity 0
+report_power -digits 6
