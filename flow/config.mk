@@ -14,7 +14,7 @@ export DIE_AREA = 0 0 60 60
 export CORE_AREA = 5.52 5.44 54.28 54.4
 export PLACE_DENSITY = 0.4
 
-# repaired at both ends of the kit's range, the bounds that sign-off also uses
+# repair at the slow and the fast end of the supply and temperature range
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
