@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "flow"))
 
-from run_flow import synthesise  # noqa: E402
+from run_flow import setting, synthesise  # noqa: E402
 
 RTL = ROOT / "rtl" / "burst_ctrl.sv"
 # the kit's functional models, with a short clock-to-output delay so that no flop races its neighbour
@@ -28,7 +28,7 @@ FINISHED = re.compile(r"\$finish called at \d+")
 
 
 def cell_models():
-    kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+    kit = Path(setting("PDK_ROOT")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
     return [kit / "primitives.v", kit / "sky130_fd_sc_hd.v"]
 
 
@@ -120,7 +120,7 @@ def main():
             return 0
         for name, value in run(Path(args.work).resolve()).items():
             print(f"{name} = {value}")
-    except (OSError, RuntimeError, ValueError, KeyError) as error:
+    except (OSError, RuntimeError, ValueError) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
     return 0

@@ -74,6 +74,13 @@ def figures(route_log, corner_logs):
     return result
 
 
+def setting(name):
+    value = os.environ.get(name)
+    if not value:
+        raise RuntimeError(f"{name} is not set")
+    return value
+
+
 def environment():
     env = dict(os.environ)
     # abc hangs on a long TMPDIR with no usable terminal
@@ -83,7 +90,7 @@ def environment():
 
 
 def stock_flow(work, target, log):
-    command = ["make", "-f", f"{os.environ['FLOW_HOME']}/Makefile", f"DESIGN_CONFIG={CONFIG}",
+    command = ["make", "-f", f"{setting('FLOW_HOME')}/Makefile", f"DESIGN_CONFIG={CONFIG}",
                f"WORK_HOME={work}", f"NUM_CORES={CORES}", target]
     with open(log, "w") as out:
         done = subprocess.run(command, cwd=ROOT, env=environment(), stdout=out, stderr=subprocess.STDOUT)
@@ -101,7 +108,7 @@ def synthesise(out):
 def timing_session(out, corner):
     env = environment()
     env.update(KOLRA_CORNER=corner, KOLRA_SDC=str(SDC), KOLRA_RESULTS=str(out / "orfs" / RESULTS),
-               KOLRA_LIB=f"{os.environ['PDK_ROOT']}/sky130A/libs.ref/sky130_fd_sc_hd/lib/{CORNERS[corner]}")
+               KOLRA_LIB=f"{setting('PDK_ROOT')}/sky130A/libs.ref/sky130_fd_sc_hd/lib/{CORNERS[corner]}")
     log = out / f"timing_{corner}.log"
     with open(log, "w") as text:
         done = subprocess.run(["openroad", "-no_init", "-exit", str(TIMING)], cwd=out, env=env,
