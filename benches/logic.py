@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "flow"))
 
-from run_flow import setting, synthesise  # noqa: E402
+from run_flow import guarded, setting, synthesise  # noqa: E402
 
 RTL = ROOT / "rtl" / "burst_ctrl.sv"
 # the kit's functional models, with a short clock-to-output delay so that no flop races its neighbour
@@ -114,16 +114,9 @@ def main():
     args = parser.parse_args()
     if not args.work:
         parser.error("give a work folder, or run under signoff with SIGNOFF_DIR set")
-    try:
-        if args.image:
-            cosimulation_image(args.work)
-            return 0
-        for name, value in run(Path(args.work).resolve()).items():
-            print(f"{name} = {value}")
-    except (OSError, RuntimeError, ValueError) as error:
-        print(f"logic: {error}", file=sys.stderr)
-        return 1
-    return 0
+    if args.image:
+        return guarded("logic", lambda: cosimulation_image(args.work))
+    return guarded("logic", lambda: run(Path(args.work).resolve()))
 
 
 if __name__ == "__main__":

@@ -127,6 +127,17 @@ def harden(out):
     return figures(route_log, corner_logs)
 
 
+def guarded(name, action):
+    try:
+        result = action()
+    except (OSError, RuntimeError, ValueError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for figure, value in (result or {}).items():
+        print(f"{figure} = {value if isinstance(value, int) else format(value, '.6g')}")
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser(description="burst controller through the stock OpenROAD flow")
     parser.add_argument("out", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
@@ -134,16 +145,9 @@ def main():
     args = parser.parse_args()
     if not args.out:
         parser.error("give a work folder, or run under signoff with SIGNOFF_DIR set")
-    try:
-        if args.synth:
-            print(synthesise(args.out))
-            return 0
-        for name, value in harden(args.out).items():
-            print(f"{name} = {value:.6g}")
-    except (OSError, RuntimeError, ValueError) as error:
-        print(f"flow: {error}", file=sys.stderr)
-        return 1
-    return 0
+    if args.synth:
+        return guarded("flow", lambda: print(synthesise(args.out)))
+    return guarded("flow", lambda: harden(args.out))
 
 
 if __name__ == "__main__":
