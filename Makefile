@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFFS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 
-.PHONY: all layout run crossings signoff check test clean $(SIGNOFFS)
+.PHONY: all layout run crossings model signoff check test clean $(SIGNOFFS)
 
 all: $(BUILD)/burst_ctrl layout
 
@@ -30,6 +30,17 @@ run: all
 # outside ci: the blocks' shortest benches at the crossings of the ranges
 crossings: all $(VENV)/ready
 	$(PYTHON) crossings/run.py --jobs 2
+
+# outside ci: the model at typical and at 3.0 V slow_cold, the comparator's offsets there, and the plots in doc/
+MODEL := $(BUILD)/model
+
+model: all $(VENV)/ready
+	signoff sim signoff/kolra.toml model --corner typical -j 1 --out $(MODEL)/typical
+	signoff sim signoff/kolra.toml model --corner slow_cold --at vdd=3.0 -j 1 --out $(MODEL)/slow_cold_3v0
+	signoff sim signoff/kolra.toml comparator_offset --corner slow_cold --samples 20 -j 1 --out $(MODEL)/offset
+	$(PYTHON) -m model.plots --typical $(MODEL)/typical/spec/model/typical_vdd_3.3 \
+		--low-supply $(MODEL)/slow_cold_3v0/spec/model/slow_cold_vdd_3.0 \
+		--offsets $(MODEL)/offset/spec/comparator_offset --out doc
 
 # the configurations side by side, each printed whole when it ends
 signoff: all

@@ -8,6 +8,8 @@ from . import chain, parameters, spice
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 BLOCKS = ["stage", "grant", "comparator", "ldo"]
+# at 3.0 V the stage is granted every clock and the steady deck's latency measures find no request
+STEADY_MAY_FAIL = ("asked", "served")
 SUFFIXES = {"V": "v", "ohm": "ohm", "pF": "pf", "pJ": "pj", "ns": "ns", "mV": "mv", "uA": "ua",
             "uW": "uw", "dB": "db", "MHz": "mhz", "deg": "deg"}
 
@@ -79,7 +81,7 @@ def compare(whole, folder, header, netlist, corner, vin, vdd18, began):
     blocks_s = time.monotonic() - began
 
     # transistors
-    measured = spice.figures(spice.finish(whole))
+    measured = spice.figures(spice.finish(whole, STEADY_MAY_FAIL))
     transistor = measured["transistor_efficiency_pct"]
     if abs(measured["transistor_load_ma"] - 1) > 0.01:
         raise spice.SimulationError(f"the whole circuit carried {measured['transistor_load_ma']} mA")

@@ -184,3 +184,35 @@ def operate(values, ldo, load, vin, vdd18, offset=0.0):
     return Operation(efficiency=vout * load / (vin_power + vdd18_power), vout=vout, rate=cycle.rate,
                      cycle=cycle, vmid_current=current, vin_power=vin_power,
                      vdd18_power=vdd18_power, switching_power=switching, headroom=headroom)
+
+
+def waveform(values, vin, current, cycle, points=64):
+    """VMID through the cycle's clocks, points a clock, for its spectrum.
+
+    Phase 1 charges cmid alone with the phase 1 time constant after the bottom-plate dip, and
+    phase 2 shares that charge with cfly with the phase 2 time constant.
+    """
+    cfly, cmid = values["cfly"], values["cmid"]
+    total = cfly + cmid
+    period = 1 / CLOCK
+    share = settled_share(values["phase1_conduction"], values["r_phase1"], cfly, cmid)
+    tau1 = values["r_phase1"] * series(cfly, cmid)
+    tau2 = values["r_phase2"] * series(cfly, cmid)
+    bottom = values["vmid_dip"] * cmid
+    samples = []
+    for rest, granted in zip(cycle.rests, cycle.grants):
+        charge = phase1_charge(vin, rest, cfly, cmid, share) / share if granted else 0.0
+        shared = rest + (2 * charge * share - bottom) / total
+        half = rest - values["vmid_dip"] + charge * share / cmid - current * period / 2 / cmid
+        for k in range(points):
+            time = k * period / points
+            if not granted:
+                samples.append(rest - current * time / total)
+            elif time < period / 2:
+                samples.append(rest - values["vmid_dip"] + charge * (1 - math.exp(-time / tau1)) / cmid
+                               - current * time / cmid)
+            else:
+                settled = shared - current * time / total
+                start = shared - current * period / 2 / total
+                samples.append(settled + (half - start) * math.exp(-(time - period / 2) / tau2))
+    return samples

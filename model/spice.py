@@ -7,6 +7,7 @@ FIGURE = re.compile(r"^param\s+(\w+)\s*=\s*(\S*)\s*$")
 TABLE = re.compile(r"^table\s+(\w+)\s+(.*)$")
 ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
                    r"no such command|unable to open|undefined parameter|too (few|many) parameters", re.I)
+MEASURE = re.compile(r"measure\s+(\w+)\s", re.I)
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I)
 
 
@@ -56,8 +57,17 @@ def tables(log):
     return found
 
 
-def errors(log):
-    return [line.strip() for line in log.splitlines() if ERROR.search(line)]
+def errors(log, may_fail=()):
+    """Lines that void a run, less the failed measures that the deck expects."""
+    found = []
+    for line in log.splitlines():
+        if not ERROR.search(line):
+            continue
+        measure = MEASURE.search(line)
+        if measure and measure.group(1) in may_fail:
+            continue
+        found.append(line.strip())
+    return found
 
 
 def assemble(deck, header, netlist, root):
@@ -87,11 +97,11 @@ def start(text, folder, name):
     return process
 
 
-def finish(process):
+def finish(process, may_fail=()):
     """Wait for a run and return its log; any error fails the run."""
     code = process.wait()
     log = process.log.read_text(errors="replace")
-    found = errors(log)
+    found = errors(log, may_fail)
     if code != 0 or found:
         detail = "; ".join(found[:3]) or f"exit code {code}"
         raise SimulationError(f"{process.log.name}: {detail}")

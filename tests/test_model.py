@@ -225,3 +225,36 @@ def test_failed_run_raises(tmp_path):
     process = spice.start("broken deck\nx1 a b nonexistent_cell", tmp_path, "broken")
     with pytest.raises(spice.SimulationError):
         spice.finish(process)
+
+
+# waveform for the spectrum
+def test_waveform_droops_between_grants_and_dips_at_one():
+    values = ideal(vmid_dip=5e-3)
+    cycle = chain.burst(values, 3.3, 1e-3)
+    samples = chain.waveform(values, 3.3, 1e-3, cycle, points=8)
+    assert len(samples) == 8 * len(cycle.rests)
+    first = cycle.grants.index(False)
+    clock = samples[8 * first:8 * first + 8]
+    step = 1e-3 / chain.CLOCK / 8 / 1.4e-9
+    assert clock[0] - clock[1] == pytest.approx(step, rel=1e-6)
+    granted = cycle.grants.index(True)
+    assert samples[8 * granted] == pytest.approx(cycle.rests[granted] - 5e-3)
+
+
+# offsets read back from an offset run
+def test_offsets_of_a_run():
+    from model import plots
+    assert plots.offsets(CASES / "offset_run") == pytest.approx([-4.541e-3, 2e-3], rel=1e-3)
+
+
+@pytest.mark.parametrize("folder", ["offset_garbled", "absent"])
+def test_offsets_of_a_bad_run_fail(folder):
+    from model import plots
+    with pytest.raises(ValueError):
+        plots.offsets(CASES / folder)
+
+
+def test_expected_measure_failure_is_let_through():
+    log = (CASES / "failed.log").read_text()
+    assert spice.errors(log, may_fail=("vmid_drop",)) == []
+    assert spice.errors(log, may_fail=("asked",)) == ["Error: measure  vmid_drop  when : out of interval"]
