@@ -73,7 +73,7 @@ def compare(whole, folder, header, netlist, corner, vin, vdd18, began):
 
     # parameter file, then the model from it alone
     path = folder / "parameters.json"
-    parameters.write(path, corner, values, tables, run=str(folder))
+    parameters.write(path, corner, values, tables, run=os.path.relpath(folder, ROOT))
     model = parameters.read(path)
     si = model["values"]
     ldo = chain.Ldo(model["tables"])

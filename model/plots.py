@@ -123,8 +123,9 @@ def main():
     shifts, headrooms = headroom_plot(low, low_ldo, spread, out / "model_headroom.png", arguments.command)
 
     summary = {
+        "generated_by": "model/plots.py",
         "command": arguments.command,
-        "runs": {"typical": typical["run"], "low_supply": low["run"], "offsets": str(arguments.offsets)},
+        "runs": {"typical": arguments.typical, "low_supply": arguments.low_supply, "offsets": arguments.offsets},
         "efficiency_pct": {f"{1e3 * load:.4g} mA": round(100 * operation.efficiency, 2)
                            for load, operation in zip(loads, operations)},
         "vmid_ripple_mv": round(vmid_pp, 1),
