@@ -50,7 +50,7 @@ def loop(run):
 
 
 def plot_rejection(curves, path, label):
-    figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=80)
     for corner, (frequency, value) in curves.items():
         axis.semilogx(frequency, value, label=corner)
     axis.axhline(40, color="grey", linestyle=":", linewidth=1)
@@ -65,7 +65,7 @@ def plot_rejection(curves, path, label):
 
 
 def plot_loop(curves, path, label):
-    figure, (gain_axis, phase_axis) = plt.subplots(2, 1, figsize=(6.4, 5.0), dpi=100, sharex=True)
+    figure, (gain_axis, phase_axis) = plt.subplots(2, 1, figsize=(6.4, 5.0), dpi=80, sharex=True)
     styles = {"10u": "--", "1m": "-"}
     for (corner, load), (frequency, gain, phase) in curves.items():
         name = f"{corner}, {LOAD_LABELS[load]}"

@@ -19,6 +19,8 @@ BENCH_SHOWN_BY = {
 UNIT_WORDS = {"points": "points"}
 PARENTHESIS = re.compile(r"^(.*?)\s*\(([^()]*)\)$")
 MIM = "sky130_fd_pr__cap_mim_m3_1"
+CORNERS = ("typical", "slow_cold", "fast_hot")
+MODEL_FIGURES = ("model_efficiency_pct", "transistor_efficiency_pct", "efficiency_error_pts")
 
 
 def rows_of(config):
@@ -195,6 +197,23 @@ def printed(log, name):
     return float(values[0])
 
 
+def bench_log(spec, bench, folder="*"):
+    """The log of a command bench's one run under a signoff run's spec folder."""
+    logs = sorted(Path(spec, bench).glob(f"{folder}/command.log"))
+    if len(logs) != 1:
+        raise ValueError(f"{spec}/{bench}: {len(logs)} runs where one was expected")
+    return logs[0]
+
+
+def model_table(spec):
+    lines = []
+    for corner in CORNERS:
+        log = bench_log(spec, "model", f"{corner}_*")
+        model, transistors, error = (printed(log, name) for name in MODEL_FIGURES)
+        lines.append([corner, f"{model:.2f}%", f"{transistors:.2f}%", f"{error:.2f}"])
+    return list_table(["Corner", "Model", "Transistors", "Difference (points)"], lines)
+
+
 def main(argv):
     parser = argparse.ArgumentParser()
     parser.add_argument("--template", default="datasheet/template.rst")
@@ -218,6 +237,8 @@ def main(argv):
         "mim": mim_table(sorted(Path("blocks").glob("*.sp"))),
         "misses": misses(kolra + comparator),
         "pending": pending("signoff/pending"),
+        "model": model_table(runs / "kolra/spec"),
+        "controller_power": f"{printed(bench_log(runs / 'kolra/spec', 'flow'), 'controller_power_uw'):.1f}",
     }
     text = Template(Path(arguments.template).read_text()).substitute(values)
     Path(arguments.out).write_text(text)

@@ -205,3 +205,11 @@ Double clock edges through the input bridge
   and the mask granted every other cycle. Both thresholds are now at half of VDD18, and
   the grant pattern in the cosimulation then agreed with an Icarus run of the RTL alone
   (one grant in four, then one in two, and ready 34 clocks after en).
+
+Stock flow under a caller's job server
+  Run by ``make test``, which starts signoff under ``make -j``, the flow testbench stopped
+  at the floorplan with "No rule to make target 2_1_floorplan.sdc", while it passed when
+  signoff was started by hand. The flow's make had inherited the caller's MAKEFLAGS and job
+  server and ran its floorplan steps out of order. The flow script now starts the stock
+  flow without the caller's make variables, and the same script under ``make -j 2`` then
+  routed with no violation and printed the same slack and power.

@@ -82,7 +82,11 @@ def setting(name):
 
 
 def environment():
-    env = dict(os.environ)
+    # a caller's make (make test runs signoff under -j) would hand the stock flow its job server,
+    # and the flow's own make then loses the order of its floorplan steps
+    env = {name: value for name, value in os.environ.items()
+           if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEFILES")}
+
     # abc hangs on a long TMPDIR with no usable terminal
     env["TMPDIR"] = "/tmp"
     env.setdefault("TERM", "xterm")

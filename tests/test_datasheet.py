@@ -124,3 +124,19 @@ def test_wrdata_columns():
 def test_wrdata_short_row_fails():
     with pytest.raises(ValueError):
         curves.read_columns(CASES / "loop_short_row.txt", 2)
+
+
+def test_model_table_needs_every_figure():
+    with pytest.raises(ValueError):
+        render.model_table(CASES / "spec")
+
+
+def test_model_log_of_one_corner():
+    log = render.bench_log(CASES / "spec", "model", "slow_cold_*")
+    assert render.printed(log, "efficiency_error_pts") == pytest.approx(0.24)
+
+
+def test_bench_with_two_runs_fails():
+    with pytest.raises(ValueError):
+        render.bench_log(CASES / "spec", "flow")
+    assert render.bench_log(CASES / "spec", "flow", "typical").parent.name == "typical"

@@ -2,7 +2,7 @@
 
 Kolra is a 3.3 V to 1.2 V on-chip supply for the always-on domain of a SKY130 microcontroller. A 2:1 series-parallel switched-capacitor stage makes an intermediate rail (VMID) of about 1.46 V from VIN, a clocked comparator and a burst controller hold VMID there by granting single switching cycles, and an LDO takes VMID down to 1.2 V and removes the switching ripple. The stage switches only when VMID needs charge, so the losses follow the load. The ideal efficiency of the chain is 1.2 V over VIN/2, 72.7% at 3.3 V, against 36% for an LDO alone.
 
-Every analog block is a hand-written SPICE subcircuit on the sky130A PDK. The burst controller is synthesisable SystemVerilog for sky130_fd_sc_hd cells and runs inside the whole-circuit testbenches through ngspice's d_cosim and Icarus Verilog.
+Every analog block is a hand-written SPICE subcircuit on the sky130A PDK. The burst controller is SystemVerilog, synthesised to sky130_fd_sc_hd cells by the kit's stock OpenROAD flow, and its synthesised netlist runs on the kit's cell models inside the whole-circuit testbenches through ngspice's d_cosim and Icarus Verilog. A Python model of the chain takes its parameters from block simulations and is compared with the transistors on efficiency. The datasheet is `doc/datasheet.rst`.
 
 ```
  CLK ─┬──────────────────────────► comparator ◄── VFB ◄── divider ◄── VMID
@@ -17,7 +17,7 @@ Every analog block is a hand-written SPICE subcircuit on the sky130A PDK. The bu
 
 ## Results
 
-Figures are the worst over the three locked corners (typical; slow and cold at 3.0 V and 1.62 V; fast and hot at 3.6 V and 1.98 V) from the run `signoff run signoff/kolra.toml` in `make test` of commit ace83a9, from a clean clone (`.ci/run`, 1423 s of wall time on 8 cores). The comparator is drawn, and every bench simulates its extracted netlist (capacitance only). The other blocks are schematics with junction areas and estimated wire loads. The Python model does not exist yet. `signoff run signoff/comparator.toml` in the same run passes DRC, LVS and the offset row on the drawn comparator alone (SIGNOFF PASS).
+Figures are the worst over the three locked corners (typical; slow and cold at 3.0 V and 1.62 V; fast and hot at 3.6 V and 1.98 V) from the run `signoff run signoff/kolra.toml` in `make test` of commit @RUN@, from a clean clone (`.ci/run`, @SECONDS@ s of wall time on 8 cores). The comparator is drawn, and every bench simulates its extracted netlist (capacitance only). The other blocks are schematics with junction areas and estimated wire loads. `signoff run signoff/comparator.toml` in the same run passes DRC, LVS and the offset row on the drawn comparator alone (SIGNOFF PASS).
 
 | Row | Limit | Figure | Where | From |
 |---|---|---|---|---|
@@ -32,8 +32,11 @@ Figures are the worst over the three locked corners (typical; slow and cold at 3
 | LDO rejection at 1 MHz and 1 mA, stretch | at least 20 dB | 13.4 dB (missed, 19.8 dB at best) | fast_hot | schematic |
 | start-up to within 3% at 1 mA | at most 10 us | 1.55 us | slow_cold | transistors |
 | LDO phase margin at 10 uA and 1 mA | at least 45 deg | 57.1 deg | typical, 10 uA | schematic |
-| model against transistors on efficiency | at most 3 points | not measured | | the model is not built |
-| controller bench, reset test, routing and slack | | not measured | | not built |
+| model against transistors on efficiency at 1 mA and 3.3 V | at most 3 points | 1.18 points (model 62.31%, transistors 63.49%) | typical | model |
+| failures of the controller's self-checking bench | none | 0 | RTL and netlist | Icarus |
+| unknown controller outputs after reset | none | 0 | RTL and netlist | Icarus |
+| controller routing violations | none | 0 | | stock flow |
+| controller setup and hold slack, 5% derate | at least 0 ns | 9.98 ns and 0.147 ns | ff_n40C_1v95 | stock flow, OpenSTA |
 
 The project's own rows, from the same run:
 
@@ -64,6 +67,8 @@ The project's own rows, from the same run:
 
 The hysteresis figures come from the run logs of the offset row's 60 samples in that run. The extracted comparator draws 11.8 uW at typical against the plan's 5 uW, and the LDO's bias 4.2 uW against 2 uW, which together put the no-load power over the plan's budget while it meets the specification's limit. The attempts on both are recorded in the comparator's and the LDO's documents. The crossings of the specification's ranges are recorded in `doc/crossings.rst` (`make crossings`), and the rows that miss there are listed in `signoff/pending`. The drawn comparator measures 86.0 x 157.2 um (13,518 um2).
 
+The controller draws 12.0 uW from VDDD at 15 MHz with soft start ended (the flow's power report at tt_025C_1v80, in the same run). This is reported apart from the analog blocks and is not in the efficiency or the no-load power, which count VIN and VDD18. The model's document (`doc/model.rst`) gives its parameters at each corner, and `make model` draws the curves that are too long for CI: efficiency against load from 10 uA to 3 mA, the output ripple spectrum and the LDO's headroom at 3.0 V over the comparator's offset spread.
+
 The whole-circuit testbenches use ngspice's KLU solver, which gave the same figures as the default solver to every printed digit for `load_steps` at fast_hot and `startup` at slow_cold (`signoff sim`, against the clean-clone run of commit 38420df), in about 10% less time.
 
 What is not met or not built yet is listed in `signoff/pending`, which CI prints.
@@ -78,9 +83,17 @@ The tests, which build everything from source, run the project's own tests and t
 
     make test
 
-Both need the machine's tools: ngspice 45 with its d_cosim library for Icarus, Icarus Verilog 13, Magic and Netgen, the sky130A PDK under `$PDK_ROOT`, Python 3 with venv, and `signoff`. `make test` installs pytest into `build/venv`. `.ci/run` installs the Debian packages it uses and runs `make test`.
+Both need the machine's tools: ngspice 45 with its d_cosim library for Icarus, Icarus Verilog 13, Magic and Netgen, OpenROAD and Yosys with the stock OpenROAD flow under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, Python 3 with venv, and `signoff`. `make test` installs pytest, numpy and matplotlib into `build/venv`. `.ci/run` installs the Debian packages it uses and runs `make test`.
 
-Other targets: `make layout` draws the comparator into `build/layout/` (the GDS is never committed), and `make crossings` runs each block's shortest benches at the crossings of the specification's ranges, outside CI, and writes `doc/crossings.rst`.
+Other targets, outside CI:
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws the comparator into `build/layout/` (the GDS is never committed) |
+| `make flow` | takes the controller through the stock OpenROAD flow into `build/flow` and prints routing violations, slack at the slow and fast corners and power |
+| `make model` | runs the model testbench at typical and at slow_cold with VIN 3.0 V and the comparator's 20 offset samples there, and writes the model's plots into `doc/` |
+| `make crossings` | runs each block's shortest benches at the crossings of the specification's ranges and writes `doc/crossings.rst` |
+| `make datasheet` | runs `signoff` on every configuration and writes `doc/datasheet.rst` and the LDO's curves from that run (`make -o signoff datasheet` renders the last run again) |
 
 `signoff` is the project's sign-off tool and is required. Its last line gives the verdict, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN at best.
 
@@ -106,8 +119,11 @@ The top-level netlist is `blocks/kolra.sp` (subcircuit `kolra`).
 |---|---|
 | `blocks/` | one subcircuit a file: `power_stage`, `clock_gen`, `comparator`, `divider`, `ldo`, and the top level `kolra` |
 | `rtl/` | the burst controller and its co-simulation wrapper |
+| `flow/` | the controller's stock-flow configuration, constraints and the script behind `make flow` and the `flow` testbench |
+| `model/` | the Python model, its testbench (`python3 -m model.bench`) and its plots |
+| `datasheet/` | the datasheet's template and the scripts that fill it from a signoff run |
 | `layout/` | the comparator's Magic script and the script that renders its picture |
-| `benches/` | ngspice testbenches, run by `signoff` at the locked corners |
+| `benches/` | ngspice testbenches, run by `signoff` at the locked corners, the model's block decks, and the controller's SystemVerilog testbench and reset test |
 | `crossings/` | the crossing corners and the script behind `make crossings` |
 | `signoff/` | the configurations (`kolra.toml` for the whole supply, `comparator.toml` for the drawn comparator), the locked limits and the pending list |
 | `doc/` | block descriptions, design failures and the design review |
