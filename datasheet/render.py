@@ -134,7 +134,7 @@ def misses(rows):
             limit_text(row, row["entry"]),
             with_unit(row["entry"]["Worst"], row),
             "" if figure is None else with_unit(figure, row),
-            word,
+            f"{word} (stretch)" if row.get("stretch") else word,
         ])
     if not lines:
         return "Every row of the run is met."
