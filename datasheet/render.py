@@ -5,6 +5,8 @@ import tomllib
 from pathlib import Path
 from string import Template
 
+from netlist import logical_lines
+
 SHOWN_BY = {
     "transistors": "transistors, comparator extracted",
     "schematic": "schematic",
@@ -16,7 +18,6 @@ BENCH_SHOWN_BY = {
     "flow": "routed netlist in OpenSTA",
     "comparator": "drawn layout",
 }
-UNIT_WORDS = {"points": "points"}
 PARENTHESIS = re.compile(r"^(.*?)\s*\(([^()]*)\)$")
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 CORNERS = ("typical", "slow_cold", "fast_hot")
@@ -28,8 +29,7 @@ def rows_of(config):
     rows = []
     data = tomllib.loads(Path(config).read_text())
     if "include" in data:
-        for row in rows_of(data["include"]):
-            rows.append(row)
+        rows.extend(rows_of(data["include"]))
     locked = Path(config).name.endswith(".limits.toml")
     for row in data.get("spec", []):
         rows.append(dict(row, locked=locked))
@@ -153,21 +153,10 @@ def pending(path):
     return list_table(["Pending row", "Reason"], lines)
 
 
-def logical_lines(text):
-    merged = []
-    for line in text.splitlines():
-        line = re.split(r";|(?<=\s)\$", line, maxsplit=1)[0].rstrip()
-        if line.startswith("+") and merged:
-            merged[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            merged.append(line.strip())
-    return merged
-
-
-def mim_area(text):
+def mim_area(path):
     """Drawn MIM area of a netlist in um2, from each cap_mim_m3_1 unit's w and l."""
     area = 0.0
-    for line in logical_lines(text):
+    for line in logical_lines(path):
         if line[0].lower() != "x" or MIM not in line.split():
             continue
         sizes = dict(re.findall(r"\b([wl])\s*=\s*([0-9.eE+-]+)", line))
@@ -181,7 +170,7 @@ def mim_table(blocks):
     lines = []
     total = 0.0
     for path in blocks:
-        area = mim_area(Path(path).read_text())
+        area = mim_area(path)
         if area:
             lines.append([Path(path).stem, f"{area / 1e6:.3f}"])
             total += area

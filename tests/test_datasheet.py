@@ -96,12 +96,12 @@ def test_shown_by():
 
 
 def test_mim_area():
-    assert render.mim_area((CASES / "mim.sp").read_text()) == pytest.approx(700)
+    assert render.mim_area(CASES / "mim.sp") == pytest.approx(700)
 
 
 def test_mim_without_length_fails():
     with pytest.raises(ValueError):
-        render.mim_area((CASES / "mim_without_length.sp").read_text())
+        render.mim_area(CASES / "mim_without_length.sp")
 
 
 def test_printed_figure():
