@@ -65,7 +65,7 @@ The project's own rows, from the same run:
 | start-up at 3.6 V with 1.62 V, and at 3.0 V with 1.98 V | at most 10 us | 1.57 us | fast_hot, 3.0 V, 1.98 V |
 | VDD18 at which the stage leaves its all-off state | at most 1.62 V | 1.06 V | slow_cold |
 
-The hysteresis figures come from the run logs of the offset row's 60 samples in that run. The extracted comparator draws 11.8 uW at typical against the plan's 5 uW, and the LDO's bias 4.2 uW against 2 uW, which together put the no-load power over the plan's budget while it meets the specification's limit. The attempts on both are recorded in the comparator's and the LDO's documents. The crossings of the specification's ranges are recorded in `doc/crossings.rst` (`make crossings`), and the rows that miss there are listed in `signoff/pending`. The drawn comparator measures 86.0 x 157.2 um (13,518 um2).
+The hysteresis figures come from the run logs of the offset row's 60 samples in that run. In the same run the model testbench measured the extracted comparator at 11.6 uW at typical against the plan's 5 uW, and the LDO's bias row read 4.2 uW against 2 uW, which together put the no-load power over the plan's budget while it meets the specification's limit. The attempts on both are recorded in the comparator's and the LDO's documents. The crossings of the specification's ranges are recorded in `doc/crossings.rst` (`make crossings`), and the rows that miss there are listed in `signoff/pending`. The drawn comparator's bounding box is 13,518 um2 in that run, 86.0 x 157.2 um as the comparator's document gives it.
 
 The controller draws 12.0 uW from VDDD at 15 MHz with soft start ended (the flow's power report at tt_025C_1v80, in the same run). This is reported apart from the analog blocks and is not in the efficiency or the no-load power, which count VIN and VDD18. The model's document (`doc/model.rst`) gives its parameters at each corner, and `make model` draws the curves that are too long for CI: efficiency against load from 10 uA to 3 mA, the output ripple spectrum and the LDO's headroom at 3.0 V over the comparator's offset spread.
 
