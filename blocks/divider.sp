@@ -1,14 +1,17 @@
 .subckt divider VMID VFB VSS
 
-* upper string, 5 of 28 equal units so VFB is 1.2 V at VMID = 1.461 V
-* 66/0.35 um units of 66.6 kohm, 1.87 Mohm in all for 0.78 uA, under 1 uA with the low resistor corner
+* upper string, 7 of 39 equal units so VFB is 1.2 V at VMID = 1.4625 V
+* 66/0.35 um units of 66.6 kohm, 2.6 Mohm in all for 0.56 uA, under 1 uW at VIN
+* units match the comparator's four on INN
 xrt1 VMID t1 VSS sky130_fd_pr__res_high_po w=0.35 l=66
 xrt2 t1 t2 VSS sky130_fd_pr__res_high_po w=0.35 l=66
 xrt3 t2 t3 VSS sky130_fd_pr__res_high_po w=0.35 l=66
 xrt4 t3 t4 VSS sky130_fd_pr__res_high_po w=0.35 l=66
-xrt5 t4 VFB VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xrt5 t4 t5 VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xrt6 t5 t6 VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xrt7 t6 VFB VSS sky130_fd_pr__res_high_po w=0.35 l=66
 
-* lower string, 23 units
+* lower string, 32 units
 xrb1 VFB b1 VSS sky130_fd_pr__res_high_po w=0.35 l=66
 xrb2 b1 b2 VSS sky130_fd_pr__res_high_po w=0.35 l=66
 xrb3 b2 b3 VSS sky130_fd_pr__res_high_po w=0.35 l=66
@@ -31,11 +34,21 @@ xrb19 b18 b19 VSS sky130_fd_pr__res_high_po w=0.35 l=66
 xrb20 b19 b20 VSS sky130_fd_pr__res_high_po w=0.35 l=66
 xrb21 b20 b21 VSS sky130_fd_pr__res_high_po w=0.35 l=66
 xrb22 b21 b22 VSS sky130_fd_pr__res_high_po w=0.35 l=66
-xrb23 b22 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xrb23 b22 b23 VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xrb24 b23 b24 VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xrb25 b24 b25 VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xrb26 b25 b26 VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xrb27 b26 b27 VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xrb28 b27 b28 VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xrb29 b28 b29 VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xrb30 b29 b30 VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xrb31 b30 b31 VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xrb32 b31 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=66
 
-* upper capacitor, 25 units of 10 x 10 um (0.21 pF each)
-* 23 upper to 5 lower would set ctop rtop equal to cbot rbot. the two extra units cancel the
-* comparator input and the strings' 60 fF to substrate, which left the 1 MHz ratio 1.6 % low
+* upper capacitor, 26 units of 10 x 10 um (0.21 pF each)
+* 22.9 upper to 5 lower would set ctop rtop equal to cbot rbot. the three extra units cancel the
+* comparator input and the strings' 85 fF to substrate, and keep VFB's 6.5 pF near the
+* comparator's copy on its reference input
 * top plates on VFB keep the metal 3 bottom-plate load on VMID and VSS
 xct1 VFB VMID sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xct2 VFB VMID sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -62,6 +75,7 @@ xct22 VFB VMID sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xct23 VFB VMID sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xct24 VFB VMID sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xct25 VFB VMID sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xct26 VFB VMID sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * lower capacitor, 5 units
 xcb1 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
