@@ -22,6 +22,19 @@ PARENTHESIS = re.compile(r"^(.*?)\s*\(([^()]*)\)$")
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 CORNERS = ("typical", "slow_cold", "fast_hot")
 MODEL_FIGURES = ("model_efficiency_pct", "transistor_efficiency_pct", "efficiency_error_pts")
+LIGHT_LOADS = ("10u", "100u")
+IDLE_FIGURES = (
+    ("power stage", "VIN", "stage_vin_uw"),
+    ("clock generator", "VIN", "clock_gen_vin_uw"),
+    ("clock generator", "VDD18", "clock_gen_vdd18_uw"),
+    ("comparator", "VDD18", "comparator_vdd18_uw"),
+    ("clock gates", "VDD18", "clock_gates_vdd18_uw"),
+    ("LDO", "VDD18", "ldo_vdd18_uw"),
+    ("LDO", "VMID", "ldo_vmid_uw"),
+    ("LDO, VMID referred to VIN", "VIN", "ldo_vmid_at_vin_uw"),
+    ("divider", "VMID", "divider_vmid_uw"),
+    ("divider, referred to VIN", "VIN", "divider_vmid_at_vin_uw"),
+)
 
 
 def rows_of(config):
@@ -122,6 +135,56 @@ def rows_table(rows):
     return list_table(["Row", "Limit", "Worst", "Where", "Shown by", "Status"], lines)
 
 
+def bases(path):
+    """Basis of each of the design's own rows, by row name."""
+    data = tomllib.loads(Path(path).read_text())
+    if "basis" not in data:
+        raise ValueError(f"{path}: no [basis] table")
+    return data["basis"]
+
+
+def budget_table(rows, basis):
+    lines = []
+    for row in rows:
+        if row["name"] not in basis:
+            raise ValueError(f"row {row['name']} has no basis")
+        entry = row["entry"]
+        lines.append([
+            row["description"][0].upper() + row["description"][1:],
+            limit_text(row, entry),
+            with_unit(entry["Worst"], row),
+            entry["Where"],
+            row["shown"],
+            status(entry),
+            basis[row["name"]],
+        ])
+    return list_table(["Row", "Limit", "Worst", "Where", "Shown by", "Status", "Basis"], lines)
+
+
+def deck_log(spec, bench, folder):
+    """The log of a deck bench's one run under a signoff run's spec folder."""
+    log = Path(spec, bench, folder, "run.log")
+    if not log.is_file():
+        raise FileNotFoundError(f"{log}: no such run")
+    return log
+
+
+def light_table(spec):
+    lines = []
+    for load in LIGHT_LOADS:
+        log = deck_log(spec, "light", f"typical_iload_{load}_vdd_3.3")
+        efficiency, period, share = (printed(log, name) for name in ("efficiency_pct", "grant_period_us", "sampled_share"))
+        lines.append([load.replace("u", " uA"), f"{efficiency:.1f}%", f"{period:.2f} us", f"{100 * share:.1f}%"])
+    return list_table(["Load", "Efficiency", "Grant period", "Sampled clocks"], lines)
+
+
+def idle_table(spec):
+    log = deck_log(spec, "idle", "typical")
+    lines = [[block, rail, f"{printed(log, name):.2f}"] for block, rail, name in IDLE_FIGURES]
+    lines.append(["all analog blocks", "VIN and VDD18", f"{printed(log, 'power_uw'):.2f}"])
+    return list_table(["Block", "Rail", "Power (uW)"], lines)
+
+
 def misses(rows):
     lines = []
     for row in rows:
@@ -208,6 +271,7 @@ def main(argv):
     parser.add_argument("--template", default="datasheet/template.rst")
     parser.add_argument("--out", default="doc/datasheet.rst")
     parser.add_argument("--runs", default="build/signoff")
+    parser.add_argument("--bases", default="datasheet/budgets.toml")
     parser.add_argument("--label", required=True, help="the run, as the datasheet names it")
     arguments = parser.parse_args(argv)
     runs = Path(arguments.runs)
@@ -220,13 +284,15 @@ def main(argv):
         "label": arguments.label,
         "binding": rows_table([row for row in kolra if row["locked"] and not row.get("stretch")]),
         "stretch": rows_table([row for row in kolra if row.get("stretch")]),
-        "budgets": rows_table([row for row in kolra if not row["locked"]]),
+        "budgets": budget_table([row for row in kolra if not row["locked"]], bases(arguments.bases)),
         "comparator": rows_table([row for row in comparator if row["figure"] != "comparator.area_um2"]),
         "comparator_area": f"{float(area['entry']['Worst']):,.0f}",
         "mim": mim_table(sorted(Path("blocks").glob("*.sp"))),
         "misses": misses(kolra + comparator),
         "pending": pending("signoff/pending"),
         "model": model_table(runs / "kolra/spec"),
+        "light": light_table(runs / "kolra/spec"),
+        "idle": idle_table(runs / "kolra/spec"),
         "controller_power": f"{printed(bench_log(runs / 'kolra/spec', 'flow'), 'controller_power_uw'):.1f}",
     }
     text = Template(Path(arguments.template).read_text()).substitute(values)

@@ -140,3 +140,41 @@ def test_bench_with_two_runs_fails():
     with pytest.raises(ValueError):
         render.bench_log(CASES / "spec", "flow")
     assert render.bench_log(CASES / "spec", "flow", "typical").parent.name == "typical"
+
+
+def test_budget_table_gives_the_basis():
+    rows = render.judged([RIPPLE], render.read_table(CASES / "table.md"))
+    text = render.budget_table(rows, render.bases(CASES / "budgets.toml"))
+    assert "the LDO's rejection of VMID's steps" in text
+
+
+def test_budget_row_without_basis_fails():
+    rows = render.judged([EFFICIENCY], render.read_table(CASES / "table.md"))
+    with pytest.raises(ValueError):
+        render.budget_table(rows, render.bases(CASES / "budgets.toml"))
+
+
+def test_bases_outside_their_table_fail():
+    with pytest.raises(ValueError):
+        render.bases(CASES / "budgets_without_table.toml")
+
+
+def test_light_table_needs_every_figure():
+    with pytest.raises(ValueError):
+        render.light_table(CASES / "spec")
+
+
+def test_light_figures_of_one_load():
+    log = render.deck_log(CASES / "spec", "light", "typical_iload_10u_vdd_3.3")
+    assert render.printed(log, "sampled_share") == pytest.approx(0.1375)
+
+
+def test_idle_table():
+    text = render.idle_table(CASES / "spec")
+    assert "1.75" in text and "9.50" in text
+    assert text.index("comparator") < text.index("clock gates")
+
+
+def test_missing_deck_run_fails():
+    with pytest.raises(FileNotFoundError):
+        render.deck_log(CASES / "spec", "idle", "fast_hot")

@@ -1,0 +1,2 @@
+[basis]
+ripple = "the LDO's rejection of VMID's steps"

@@ -1,0 +1,1 @@
+ripple = "a basis outside its table"
