@@ -9,30 +9,30 @@ module burst_ctrl_reset_tb;
     logic clk = 1'b0;
     logic en;
     logic req = 1'b0;
-    wire gate_en, ldo_en, ready;
+    wire gate_en, ldo_en, ready, sample;
 
-    burst_ctrl dut (.clk, .en, .req, .gate_en, .ldo_en, .ready);
+    burst_ctrl dut (.clk, .en, .req, .gate_en, .ldo_en, .ready, .sample);
 
     // registers and en start unknown, and en is driven low 1 ns later, as it is while the supplies rise
-    logic [2:0] unknown = 3'b000;
+    logic [3:0] unknown = 4'b0000;
     int samples = 0;
     int seed = SEED;
 
-    task automatic sample();
-        logic [2:0] outputs;
-        outputs = {gate_en, ldo_en, ready};
+    task automatic observe();
+        logic [3:0] outputs;
+        outputs = {gate_en, ldo_en, ready, sample};
         samples++;
-        for (int bit_index = 0; bit_index < 3; bit_index++)
+        for (int bit_index = 0; bit_index < 4; bit_index++)
             if ($isunknown(outputs[bit_index])) unknown[bit_index] = 1'b1;
     endtask
 
     task automatic run(int clocks);
         repeat (clocks) begin
             #(HALF / 2) clk = 1'b1;
-            #(HALF / 2) sample();
+            #(HALF / 2) observe();
             #(HALF / 2) clk = 1'b0;
             #(HALF / 4) req = $dist_uniform(seed, 0, 1);
-            #(HALF / 4) sample();
+            #(HALF / 4) observe();
         end
     endtask
 
@@ -43,9 +43,10 @@ module burst_ctrl_reset_tb;
         run(48);
         $display("reset_unknowns = %0d", $countones(unknown));
         $display("reset_samples = %0d", samples);
-        if (unknown[2]) $display("gate_en stayed unknown");
-        if (unknown[1]) $display("ldo_en stayed unknown");
-        if (unknown[0]) $display("ready stayed unknown");
+        if (unknown[3]) $display("gate_en stayed unknown");
+        if (unknown[2]) $display("ldo_en stayed unknown");
+        if (unknown[1]) $display("ready stayed unknown");
+        if (unknown[0]) $display("sample stayed unknown");
         $finish;
     end
 

@@ -1,18 +1,17 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "flow"))
 
-from run_flow import guarded, setting, synthesise  # noqa: E402
+from run_flow import GATE_DEFINES, cell_models, compile_image, guarded, simulate, synthesise  # noqa: E402
 
 RTL = ROOT / "rtl" / "burst_ctrl.sv"
-# the kit's functional models, with a short clock-to-output delay so that no flop races its neighbour
-GATE_DEFINES = ["-DFUNCTIONAL", "-DUNIT_DELAY=#0.1"]
+# the RTL instantiates the kit's clock gates, and its own registers have no delay
+RTL_DEFINES = ["-DFUNCTIONAL", "-DUNIT_DELAY="]
 
 BENCHES = {
     "check": ("burst_ctrl_tb", ["failures", "checks"]),
@@ -25,11 +24,6 @@ SOURCES = {
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 FINISHED = re.compile(r"\$finish called at \d+")
-
-
-def cell_models():
-    kit = Path(setting("PDK_ROOT")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
-    return [kit / "primitives.v", kit / "sky130_fd_sc_hd.v"]
 
 
 def parse(text, names):
@@ -65,25 +59,10 @@ def totals(results):
     return total
 
 
-def compile_image(out, top, sources, defines=()):
-    command = ["iverilog", "-g2012", *defines, "-s", top, "-o", str(out), *map(str, sources)]
-    done = subprocess.run(command, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise RuntimeError(f"iverilog failed for {top}:\n{done.stdout}{done.stderr}")
-
-
-def simulate(image, log):
-    done = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise RuntimeError(f"vvp failed on {image.name}, see {log}")
-    return done.stdout
-
-
 def views(work):
     netlist = synthesise(work / "synth")
     return {
-        "rtl": ([RTL], []),
+        "rtl": ([*cell_models(), RTL], RTL_DEFINES),
         "netlist": ([*cell_models(), netlist], GATE_DEFINES),
     }
 
