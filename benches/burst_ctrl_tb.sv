@@ -81,7 +81,7 @@ module burst_ctrl_tb;
             end
         end
 
-    // the next clock is sampled; before release the count is held and the rate is full
+    // whether the next clock is sampled, with the count held and the rate full before release
     function automatic logic next_sampled();
         if (!model_ldo_en) return 1'b1;
         if (!(model_ready && model_sampled)) return picked(phase + 1, rate);
