@@ -23,6 +23,12 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 CORNERS = ("typical", "slow_cold", "fast_hot")
 MODEL_FIGURES = ("model_efficiency_pct", "transistor_efficiency_pct", "efficiency_error_pts")
 LIGHT_LOADS = ("10u", "100u")
+TIMING_LIBRARIES = (("ss_100C_1v60", "slow"), ("ff_n40C_1v95", "fast"))
+CONTROLLER_FIGURES = (
+    ("setup_slack", "setup slack, clocked paths"),
+    ("hold_slack", "hold slack"),
+    ("en_max_delay_margin", "margin of the 10 ns bound on EN"),
+)
 IDLE_FIGURES = (
     ("power stage", "VIN", "stage_vin_uw"),
     ("clock generator", "VIN", "clock_gen_vin_uw"),
@@ -185,6 +191,16 @@ def idle_table(spec):
     return list_table(["Block", "Rail", "Power (uW)"], lines)
 
 
+def controller_table(log):
+    lines = [["routing violations", "detailed router", f"{printed(log, 'route_violations'):.0f}"]]
+    for name, text in CONTROLLER_FIGURES:
+        for library, corner in TIMING_LIBRARIES:
+            lines.append([text, library, f"{printed(log, f'{name}_{corner}_ns'):.3f} ns"])
+    lines.append(["power, no load", "tt_025C_1v80", f"{printed(log, 'idle_power_uw'):.2f} uW"])
+    lines.append(["power, soft start", "tt_025C_1v80", f"{printed(log, 'soft_start_power_uw'):.2f} uW"])
+    return list_table(["Figure", "Corner or source", "Value"], lines)
+
+
 def misses(rows):
     lines = []
     for row in rows:
@@ -293,7 +309,7 @@ def main(argv):
         "model": model_table(runs / "kolra/spec"),
         "light": light_table(runs / "kolra/spec"),
         "idle": idle_table(runs / "kolra/spec"),
-        "controller_power": f"{printed(bench_log(runs / 'kolra/spec', 'flow'), 'controller_power_uw'):.1f}",
+        "controller": controller_table(bench_log(runs / "kolra/spec", "flow")),
     }
     text = Template(Path(arguments.template).read_text()).substitute(values)
     Path(arguments.out).write_text(text)

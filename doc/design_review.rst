@@ -114,7 +114,7 @@ The first circuit was run whole from a clean clone, meeting every binding row on
    * - V4
      - The whole-circuit benches started with the LDO's lag node near VDD18. It took about 19 us to settle at 100 uA, and VOUT sat about 11 mV low inside some measuring windows.
      - moderate
-     - The whole-circuit benches set the amplifier output and the lag node by initial condition at each corner, and the LDO keeps its loop state through the enable synchroniser's start (see L1).
+     - The whole-circuit benches set the amplifier output and the lag node by initial condition at each corner, and the LDO keeps its loop state through the enable synchroniser's start (see E1).
      - rows ``settled_load_steps``, ``settled_steady`` and ``settled_idle`` (VOUT drift across the settle window at most 1 mV)
    * - V5
      - The comparator's 55 um MIM square on its reference input is larger than the 30 um unit that the PDK's generator draws.
@@ -140,7 +140,122 @@ The first circuit was run whole from a clean clone, meeting every binding row on
 Review of the LDO's disabled state
 ----------------------------------
 
-Defining the disabled output (V8) and keeping the loop's state through a short disable (V4) changed the LDO's architecture. The change was written down as a plan and reviewed by reading alone, with only the specification, the plan and the change, before it was built into the block. The review's cases and what was done with each are below.
+Defining the disabled output (V8) and keeping the loop's state through a short disable (V4) changed the LDO's architecture. The change was written down as a plan and reviewed by reading alone, with only the specification, the plan and the change, before it was built into the block. The review's cases (E1 to E5) and what was done with each are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - With the amplifier output merely released while EN is low, the lag diode keeps sourcing current into the amplifier output and the lag node, which then rise by 76 to over 200 mV within the 150 ns before the LDO is enabled. At 10 uA that lets the pass device deliver about 80 uA at enable.
+     - moderate
+     - The reference keeps running while EN is low, switches cut the amplifier's output from ``ea``, the transconductor's source is opened, and the lag node's sinks are removed. Switching the tail instead, as the review proposed, left the mirror unbiased and pulled ``ea`` down at enable, so it was not kept.
+     - ``load_steps`` prints ``ea_shift_mv`` and ``vout_drift_mv`` (row ``settled_load_steps``)
+   * - E2
+     - A bench whose load draws 1 mA through the 150 ns start loses 150 mV of VOUT before the LDO is enabled.
+     - moderate
+     - None needed. ``load_steps`` and ``steady`` start at 10 uA and ``idle`` with no load, so about 9 mV is lost and recovered before the windows open.
+     - rows ``settled_load_steps``, ``settled_steady``, ``settled_idle``
+   * - E3
+     - A pull-down alone does not discharge the output within a short disable at light load, and the amplifier output drifts meanwhile, so a re-enable meets a precharged output with the pass device driven on.
+     - moderate
+     - A slow reset moves the lag capacitor to a soft-start state during a long disable (the lag node's sinks removed, 35 nA drawn from ``ea``). Without it, start-up at 10 uA overshot by 217 to 230 mV in a trial copy.
+     - rows ``ldo_enable_peak``, ``ldo_reenable_short`` and ``ldo_reenable_long`` (``ldo_enable``, at most 50 mV)
+   * - E4
+     - The planned tests of the disabled output could not fail, because VMID is still 0 V in the first EN-low interval of ``startup`` and a short EN-low phase prints its starting value.
+     - moderate
+     - The hold is an operating point of the LDO alone with EN low, no load and VMID near 1.8 V. At 55 kohm the pull-down gave 66 mV at fast_hot, so it was made about 20 kohm.
+     - row ``ldo_disabled_hold``
+   * - E5
+     - The larger fixed tail and the smaller gate pull-up raise the no-load power towards the 20 uW budget, and the tail alone exceeds the plan's 2 uW share for the LDO's bias.
+     - minor
+     - The no-load power has its own row against the budget. With the drawn comparator it reads 26.6 uW at typical, so that row and the LDO's share are both missed and listed as open.
+     - rows ``quiescent_budget`` and ``ldo_bias``
+
+Review of the signed-off circuit
+--------------------------------
+
+The circuit that completed the specification was run whole from a clean clone and probed beyond its own benches: fresh-seed offset runs on the extracted comparator, an independent DRC, LVS and reading of its layout, the model against transistor runs at other loads, the controller's flow reports, a 20-seed run of the LDO alone, whole-circuit runs at light load, and a reading of every document against the netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The model agreed at 1 mA through two errors in one direction. Its grant rate read 4.25 MHz against 3.76 MHz on transistors, and its energy per grant was about 4.65 pJ high, because the grant deck's window ended 257 ns after the last grant and left 11.3 pC on Cmid and Cfly uncounted.
+     - serious
+     - The grant deck's window ends where VMID has settled, and the model's energy per grant and grant rate are held against the transistors.
+     - MODEL_W1
+   * - W2
+     - The planted S1 width fault moved the model the wrong way and was caught only by a schematic row. Its patch kept the old junction areas and dropped the sizing comment.
+     - serious
+     - The fault is a slip of the finger width with consistent junction areas, caught by a row on a model figure.
+     - MODEL_W2
+   * - W3
+     - The model's ripple bound summed harmonic magnitudes of an unwindowed, non-periodic record, and read 12.7 to 30.0 mV for 16 to 1200 clocks against 5.5 mV on transistors.
+     - moderate
+     - The spectrum comes from a whole number of burst periods of the model's VMID through the LDO's measured rejection, beside the transistors' ripple.
+     - MODEL_W3
+   * - W4
+     - The headroom plot was flat by construction at 3.0 V, where every clock is granted.
+     - moderate
+     - The plot is drawn at 3.3 and 3.6 V out to the offset limit referred to VMID, and at 3.0 V gives the no-load margin between the upper trip point plus offset and VIN/2.
+     - MODEL_W4
+   * - W5
+     - The extracted comparator has a systematic offset of about -2 mV, because its clock inverter sits off the axis and couples unequally to op and on.
+     - moderate
+     - Not repaired yet. It goes with the next drawing of the comparator.
+     - not covered yet; listed in ``signoff/pending``
+   * - W6
+     - In the comparator's extraction every label is a port, the PMOS latch row has no dummies, the hysteresis pair sits outside its row's dummies, inner tap rings are not strapped, and there is no guard ring.
+     - moderate
+     - Not repaired yet. It goes with the next drawing of the comparator.
+     - not covered yet; listed in ``signoff/pending``
+   * - W7
+     - The documents contradicted the netlists and runs they cited, read as notebooks of attempts, gave results in three places and cited budgets to a document outside the project.
+     - serious
+     - Partly repaired. The divider's and controller's documents describe the design and copy no result, and budgets are the design's own, given once in the datasheet. The other block documents are still to be rewritten.
+     - not covered yet for the power stage, clock generator, comparator and LDO documents; listed in ``signoff/pending``
+   * - W8
+     - The datasheet placed the controller's slack at the typical corner (it was ff_n40C_1v95), credited routing violations to OpenSTA, and gave the margin of the 10 ns bound on EN as the setup slack.
+     - moderate
+     - The flow bench prints the worst setup slack over clocked paths, the margin of the bound on EN apart, each library's slack as a figure of its own, and routing violations from the detailed router's log, and the datasheet names the library of each. The platform's extraction rules hold one process corner, so both libraries read the flow's one extraction, as the controller's document says.
+     - rows ``logic_routing``, ``logic_setup_slack`` and ``logic_hold_slack``; ``tests/test_flow.py`` and ``tests/test_datasheet.py``
+   * - W9
+     - The pending row ``tool_sim_row_corner`` was not a fault of the tool, since ``signoff sim --corner`` runs every row at the corners given, as its help says.
+     - moderate
+     - The row was removed.
+     - ``signoff/pending``
+   * - W10
+     - No row covers the LDO's output under mismatch. VOUT at 1 mA over 20 seeds at typical had a sigma of 2.4 mV on the schematic.
+     - moderate
+     - Not repaired yet. It goes with the drawn LDO and its own row.
+     - not covered yet; listed in ``signoff/pending``
+   * - W11
+     - At light load the supply was below a lone LDO, 28.6% at 10 uA and 44.4% at 30 uA (typical, 3.3 V), because the analog blocks and the controller ran at the clock rate whatever the load.
+     - serious
+     - The light-load mode: the comparator's clock is gated and sampled at a rate that follows the load, the controller's soft-start registers and synchroniser are clock-gated after READY, the divider is lengthened and the LDO's bias is cut.
+     - rows ``efficiency_10u``, ``efficiency_100u``, ``quiescent_light`` and ``controller_idle_power``; ``idle`` prints each block's power from each rail
+   * - W12
+     - The comparator's hysteresis follows its wiring capacitance, 21.6 to 22.3 mV on the schematic against 7.7 to 8.4 mV extracted.
+     - moderate
+     - Not repaired yet. It goes with the next drawing of the comparator.
+     - not covered yet; listed in ``signoff/pending``
+
+Review of the light-load mode and the later modes
+-------------------------------------------------
+
+The light-load mode, the drawn LDO and divider and the interleaved stages were reviewed by reading alone, with the specification and the architecture, before any of it was built.
 
 .. list-table::
    :header-rows: 1
@@ -152,27 +267,27 @@ Defining the disabled output (V8) and keeping the loop's state through a short d
      - Fix
      - Covered by
    * - L1
-     - With the amplifier output merely released while EN is low, the lag diode keeps sourcing current into the amplifier output and the lag node, which then rise by 76 to over 200 mV within the 150 ns before the LDO is enabled. At 10 uA that lets the pass device deliver about 80 uA at enable.
-     - moderate
-     - The reference keeps running while EN is low, switches cut the amplifier's output from ``ea``, the transconductor's source is opened, and the lag node's sinks are removed. Switching the tail instead, as the review proposed, left the mirror unbiased and pulled ``ea`` down at enable, so it was not kept.
-     - ``load_steps`` prints ``ea_shift_mv`` and ``vout_drift_mv`` (row ``settled_load_steps``)
+     - Enabling a second stage after eight grants in a row follows input headroom, not load. At 3.6 V the slice never joins at 3 mA, and at 3.0 V and the slow corner it would switch inside the specification's range.
+     - fatal
+     - A current comparator on the LDO's load copy enables the second slice above about 1.2 mA and sheds it below 0.9 mA.
+     - not covered yet; the interleaved stages are not built
    * - L2
-     - A bench whose load draws 1 mA through the 150 ns start loses 150 mV of VOUT before the LDO is enabled.
-     - moderate
-     - None needed. ``load_steps`` and ``steady`` start at 10 uA and ``idle`` with no load, so about 9 mV is lost and recovered before the windows open.
-     - rows ``settled_load_steps``, ``settled_steady``, ``settled_idle``
+     - At 3 mA the headroom fails with three pass slices (1.224 V at typical and fast).
+     - serious
+     - The pass device is sized for at most 80 mV of dropout at 3 mA, about six unit slices.
+     - not covered yet; the interleaved stages are not built
    * - L3
-     - A pull-down alone does not discharge the output within a short disable at light load, and the amplifier output drifts meanwhile, so a re-enable meets a precharged output with the pass device driven on.
+     - Pass slices that join at a fixed gate voltage triple the pass current at once, about 40 mV at VOUT.
      - moderate
-     - A slow reset moves the lag capacitor to a soft-start state during a long disable (the lag node's sinks removed, 35 nA drawn from ``ea``). Without it, start-up at 10 uA overshot by 217 to 230 mV in a trial copy.
-     - rows ``ldo_enable_peak``, ``ldo_reenable_short`` and ``ldo_reenable_long`` (``ldo_enable``, at most 50 mV)
+     - The diode and load copies are switched in the same ratio as the pass slices.
+     - not covered yet; the interleaved stages are not built
    * - L4
-     - The planned tests of the disabled output could not fail, because VMID is still 0 V in the first EN-low interval of ``startup`` and a short EN-low phase prints its starting value.
+     - A 2 uW controller cannot hold a 3-bit phase count at 15 MHz and a clock gate, and a synchroniser stopped without a clear would miss a re-enable.
      - moderate
-     - The hold is an operating point of the LDO alone with EN low, no load and VMID near 1.8 V. At 55 kohm the pull-down gave 66 mV at fast_hot, so it was made about 20 kohm.
-     - row ``ldo_disabled_hold``
+     - The controller's budget is 4 uW. The synchroniser is clock-gated with the soft-start registers, and EN low clears them at once and opens their clock again. The denial count runs on sampled clocks only.
+     - ``logic`` (EN dropping in every rate, against the reference model) and row ``controller_idle_power``
    * - L5
-     - The larger fixed tail and the smaller gate pull-up raise the no-load power towards the 20 uW budget, and the tail alone exceeds the plan's 2 uW share for the LDO's bias.
-     - minor
-     - The no-load power has its own row against the budget. With the drawn comparator it reads 26.6 uW at typical, so that row and the LDO's share are both missed and listed as open.
-     - rows ``quiescent_budget`` and ``ldo_bias``
+     - The load-step bench starts at full rate, so it never shows the exit latency from the slowest rate.
+     - moderate
+     - A case of its own: 6 us at 10 uA, then the 10 uA to 1 mA step started just after a sampled denial at one clock in eight with VMID just above its trip point.
+     - rows ``exit_regulation`` (every corner) and ``exit_regulation_vdd18`` (VDD18 at 1.62 and 1.98 V), bench ``exit``

@@ -178,3 +178,15 @@ def test_idle_table():
 def test_missing_deck_run_fails():
     with pytest.raises(FileNotFoundError):
         render.deck_log(CASES / "spec", "idle", "fast_hot")
+
+
+def test_controller_table_names_each_corner():
+    text = render.controller_table(CASES / "flow.log")
+    assert "0.647 ns" in text and "0.184 ns" in text
+    assert text.index("0.647 ns") < text.index("0.184 ns")
+    assert "ff_n40C_1v95" in text and "3.71 uW" in text
+
+
+def test_controller_table_needs_every_corner():
+    with pytest.raises(ValueError):
+        render.controller_table(CASES / "flow_without_fast_hold.log")
