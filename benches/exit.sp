@@ -6,9 +6,15 @@ kolra exit from the slowest sampling rate into a load step
 
 * the step starts at the sampled edge where the comparator denies for the last time, with vmid
 * just above its trip point. a second divider and comparator, clocked with the comparator
-* under test and fed with its vmid less 6 mv (more than the droop of eight clocks at 10 ua),
-* ask for charge first, at that edge
-bvmid_probe vmid_probe 0 v = v(xdut.vmid) - 6m
+* under test and fed with its vmid less 1.25 times its droop over eight clocks, ask for
+* charge first, at that edge. the droop is taken through a differentiator of 200 ns and a
+* 1 us filter, which keep the kickback at each sample out of it
+bvmid_copy vmid_copy 0 v = v(xdut.vmid)
+cslope vmid_copy slope 1p
+rslope slope 0 200k
+rsmooth slope smooth 10meg
+csmooth smooth 0 100f
+bvmid_probe vmid_probe 0 v = v(xdut.vmid) + 1.25 * 533.3n / 200n * v(smooth)
 bclk_probe clk_probe 0 v = v(xdut.cclk)
 rref_probe vref_source vref_probe 10k
 xdivider_probe vmid_probe vfb_probe 0 divider
@@ -28,13 +34,13 @@ bstep load_ma 0 v = 0.01 + 0.99 * min(v(ramp), 1)
 * operating points at each corner, with the process told by the kit's oxide thickness
 .param ea_start = {sw_tox_lv_corner > 4.2e-9 ? 0.938 : (sw_tox_lv_corner < 4.1e-9 ? 0.626 : 0.793)}
 .param z_start = {vdd18 - (sw_tox_lv_corner > 4.2e-9 ? 1.092 : (sw_tox_lv_corner < 4.1e-9 ? 0.868 : 0.971)) - 0.035 * (vdd18 - 1.8)}
-.ic v(xdut.vmid)=1.545 v(vout)=1.2 v(xdut.xstage.ct)=1.545 v(xdut.xstage.cb)=0
+.ic v(xdut.vmid)=1.575 v(vout)=1.2 v(xdut.xstage.ct)=1.575 v(xdut.xstage.cb)=0
 .ic v(xdut.xldo.ea)={ea_start} v(xdut.xldo.z)={z_start}
 .ic v(ramp)=0
 
 .control
 save vout vdd18 ramp xdut.vmid xdut.cclk xdut.req req_probe
-tran 1n 24u
+tran 1n 25u
 
 meas tran fired when v(ramp)=1m rise=1
 let step_at = 1e6 * fired
@@ -54,9 +60,9 @@ echo "denied_at_step = $&denied"
 
 * regulation from 1 us ahead of the step to the end, the ramp included
 let from = fired - 1u
-meas tran vout_high max v(vout) from=$&from to=24u
-meas tran vout_low min v(vout) from=$&from to=24u
-meas tran vmid_trough min v(xdut.vmid) from=$&fired to=24u
+meas tran vout_high max v(vout) from=$&from to=25u
+meas tran vout_low min v(vout) from=$&from to=25u
+meas tran vmid_trough min v(xdut.vmid) from=$&fired to=25u
 let error = 1000 * max(vout_high - 1.2, 1.2 - vout_low)
 echo "vout_error_mv = $&error"
 echo "vmid_trough_v = $&vmid_trough"
