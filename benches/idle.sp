@@ -12,10 +12,10 @@ vload load_ma 0 0
 * in 150 ns). the ldo's amplifier output and lag node float while ldo_en is low, so they and
 * vout start from their no-load operating points at each corner, with the process told by
 * the kit's oxide thickness. an unloaded output above its level comes down only through the
-* bleed of about 1 ua
-.param ea_start = {sw_tox_lv_corner > 4.2e-9 ? 0.926 : (sw_tox_lv_corner < 4.1e-9 ? 0.394 : 0.767)}
-.param z_start = {vdd18 - (sw_tox_lv_corner > 4.2e-9 ? 1.070 : (sw_tox_lv_corner < 4.1e-9 ? 0.847 : 0.949)) - 0.045 * (vdd18 - 1.8)}
-.param vout_start = {sw_tox_lv_corner > 4.2e-9 ? 1.2003 : (sw_tox_lv_corner < 4.1e-9 ? 1.2286 : 1.2017)}
+* bleed of about 0.2 ua
+.param ea_start = {sw_tox_lv_corner > 4.2e-9 ? 0.867 : (sw_tox_lv_corner < 4.1e-9 ? 0.521 : 0.686)}
+.param z_start = {vdd18 - (sw_tox_lv_corner > 4.2e-9 ? 1.060 : (sw_tox_lv_corner < 4.1e-9 ? 0.847 : 0.938)) - 0.05 * (vdd18 - 1.8)}
+.param vout_start = {sw_tox_lv_corner > 4.2e-9 ? 1.2006 : (sw_tox_lv_corner < 4.1e-9 ? 1.2060 : 1.2022)}
 .ic v(xdut.vmid)=1.465 v(vout)={vout_start} v(xdut.xstage.ct)=1.465 v(xdut.xstage.cb)=0
 .ic v(xdut.xldo.ea)={ea_start} v(xdut.xldo.z)={z_start}
 

@@ -13,6 +13,9 @@ vbias vdd18 0 {vdd18}
 ven enable 0 pwl(0 0 2u 0 2.001u {vdd18})
 ren enable en 1k
 
+* the 2:1 stage draws half its output charge from vin, so each ua from vmid costs vin/2 uW
+.csparam vin_share={vdd/2}
+
 xdut vmid vref vdd18 en vout 0 ldo
 vsense vout load 0
 bload load 0 i={iload}*min(1,max(v(load),0)/0.1)
@@ -28,8 +31,10 @@ meas tran iload_avg avg i(vsense) from=150u to=200u
 let bias_vdd18_uw = -ibias_avg*vbias_avg*1e6
 let bias_vmid_ua = (-istage_avg-iload_avg)*1e6
 let vout_idle_mv = vout_idle*1000
+let ldo_power_uw = bias_vdd18_uw + bias_vmid_ua*vin_share
 echo "bias_vdd18_uw = $&bias_vdd18_uw"
 echo "bias_vmid_ua = $&bias_vmid_ua"
 echo "vout_idle_mv = $&vout_idle_mv"
+echo "ldo_power_uw = $&ldo_power_uw"
 .endc
 .end

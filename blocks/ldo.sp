@@ -1,9 +1,9 @@
 .subckt ldo VMID VREF VDD18 EN VOUT VSS
 
 * pass device and its copies
-xpass VOUT pg VMID VMID sky130_fd_pr__pfet_01v8_lvt w=990 l=0.75 nf=33 ad=148 as=148 pd=1030 ps=1030 $ 1 ma in 60 mv of dropout, small gate for the light-load pole
-xdiode pg pg VMID VMID sky130_fd_pr__pfet_01v8_lvt w=30 l=0.75 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ one pass finger, n = 33
-xcopy nb pg VMID VMID sky130_fd_pr__pfet_01v8_lvt w=6 l=0.75 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1/165 of the load into the tail
+xpass VOUT pg VMID VMID sky130_fd_pr__pfet_01v8_lvt w=660 l=0.75 nf=22 ad=99 as=99 pd=686.8 ps=686.8 $ 1 ma in 60 mv of dropout, small gate for the light-load pole and slew
+xdiode pg pg VMID VMID sky130_fd_pr__pfet_01v8_lvt w=20 l=0.75 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ one pass finger, n = 33
+xcopy nb pg VMID VMID sky130_fd_pr__pfet_01v8_lvt w=4 l=0.75 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1/165 of the load
 
 * transconductor and dropout clamp
 xgm pg ea ts VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=1 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 50 ua below 1.2 v gate at ss, thick oxide lifts ea, wide for gain at 1 ma
@@ -15,8 +15,8 @@ xin1 d1 vrf tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 nf=1 ad=2.32 as=2.32 p
 xin2 ao fb tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xin1
 xld1 d1 d1 VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ saturated with ea at 1.2 v on 1.62 v
 xld2 ao d1 VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xld1
-xtail0 tail nref VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=2 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 2 ua no-load tail, sets the overshoot after a falling load
-xtail1 tail nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 to 1 with the copy current
+xtail0 tail nref VSS VSS sky130_fd_pr__nfet_01v8 w=4.2 l=2 nf=1 ad=1.218 as=1.218 pd=9.38 ps=9.38 $ 0.5 ua from the reference, all of the fixed tail while vout is low
+xtail1 tail nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 0.8 of the copy current, scaled with xcz
 
 * amplifier output switch
 * with en low the amplifier keeps running into ao while ea and the lag capacitor are cut off, so
@@ -26,10 +26,10 @@ xaop ao enb ea VDD18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 
 * gain step above the lag zero
 * the lag diode can only source, so z recovers from above through its sinks alone
-xcz ea z sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pf, zero follows the load current
-cbz z VSS 20f $ estimated metal-3 bottom plate of xcz
+xcz ea z sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.46 pf, zero follows the load current
+cbz z VSS 16f $ estimated metal-3 bottom plate of xcz
 xz z z VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/gm sets the gain of about 3 above the zero
-xz0 zk nref VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=3.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 45 na, phase margin at 10 ua
+xz0 zk nref VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3.7 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 40 na, lag sink scaled with xcz
 xz1 zk nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/6 of the copy current, margin at 300 ua
 
 * bias
@@ -39,14 +39,24 @@ xrbias VDD18 nref VSS sky130_fd_pr__res_high_po w=0.35 l=5000 $ 5 mohm, about 0.
 xref nref nref VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit for the nref mirrors at 0.25 ua
 xadapt nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit for the nb mirrors
 
-* minimum load
-* the output is bled by about 1 ua, so that pass-device leakage cannot lift an unloaded output to vmid
-xbleed VOUT nref VSS VSS sky130_fd_pr__nfet_01v8 w=7.2 l=2 nf=1 ad=2.088 as=2.088 pd=14.98 ps=14.98 $ about 1.2 ua, holds vout_idle at fast_hot
+* output bleed and tail bias
+* the bleed runs from the regulated output into a diode that sets most of the fixed tail, so
+* the tail does not follow vdd18 and the bleed costs no current of its own
+xbleed VOUT nout VSS sky130_fd_pr__res_high_po w=0.35 l=3250 $ 3.25 mohm, 0.2 ua, ends a start-up overshoot at no load
+xoutd nout nout VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same unit as xref
+xtail2 tail nout VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.2 ua of tail, which with xcz sets the overshoot after a falling load
+
+* leakage bleed
+* a pass finger held off copies the pass device's leakage and twice that is drawn from vout, so
+* an unloaded output stays regulated at fast_hot while this bleed is negligible at typical
+xleak leak VMID VMID VMID sky130_fd_pr__pfet_01v8_lvt w=20 l=0.75 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ one pass finger, held off
+xleakd leak leak VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xleakout VOUT leak VSS VSS sky130_fd_pr__nfet_01v8 w=66 l=2 nf=1 ad=19.14 as=19.14 pd=132.58 ps=132.58 $ 66 x the finger, twice the pass leakage
 
 * gate pull-up
 * a resistor from vmid to the pass gate closes the gate quickly at light load and lifts the gate
 * pole there, where the diode alone carries too little current
-xpu VMID pg VSS sky130_fd_pr__res_high_po w=0.35 l=98 $ 90 kohm, 2.4 ua at no load
+xpu VMID pg VSS sky130_fd_pr__res_high_po w=0.35 l=327 $ 300 kohm, about 0.6 ua at no load, margin at 10 ua
 
 * disabled state
 * with en low the transconductor's source is opened, the pass gate is tied to vmid and the output
