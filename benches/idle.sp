@@ -21,7 +21,7 @@ vload load_ma 0 0
 
 .control
 save vin vdd18 vddd vout xdut.gclk i(vin) i(vdd18) i(vddd)
-tran 1n 70u
+tran 1n 160u
 
 * one burst period, from the first grant to the first grant of the next burst
 meas tran start when v(xdut.gclk)=0.9 rise=1

@@ -140,6 +140,9 @@ halves of its window; idle: the two ends of its burst period), which must stay u
 1 mV. ``load_steps`` also prints how far ``ea`` moved during the EN-low start
 (``ea_shift_mv``).
 
+The burst period with no load grows as the current that VMID supplies falls, so ``idle``
+runs for 160 us to hold one whole period after the first grant.
+
 Design failures
 ---------------
 
@@ -203,6 +206,10 @@ Overshoot in the whole circuit with VDD18 at 1.62 V
   With the whole fixed tail from the VDD18 reference, ``load_steps`` at fast_hot with
   VDD18 at 1.62 V missed its 35 mV budget although ``ldo_ramp`` met its row. Most of the
   tail is now taken from the output bleed, which does not follow VDD18.
+
+Idle window shorter than the burst period
+  With less current drawn from VMID the burst period with no load grew beyond the 70 us
+  that ``idle`` ran, and its second grant was never found. The bench now runs for 160 us.
 
 No-load power
 ~~~~~~~~~~~~~
