@@ -1,7 +1,7 @@
 .subckt divider VMID VFB VSS
 
-* upper string, 7 of 39 equal units so VFB is 1.2 V at VMID = 1.4625 V
-* 66/0.35 um units of 66.6 kohm, 2.6 Mohm in all for 0.56 uA, under 1 uW at VIN
+* upper string, 9 of 50 equal units so VFB is 1.2 V at VMID = 1.4634 V
+* 66/0.35 um units of 66.6 kohm, 3.3 Mohm in all for 0.44 uA, 0.7 uW at VIN
 * units match the comparator's four on INN
 xrt1 VMID t1 VSS sky130_fd_pr__res_high_po w=0.35 l=66
 xrt2 t1 t2 VSS sky130_fd_pr__res_high_po w=0.35 l=66
@@ -9,9 +9,11 @@ xrt3 t2 t3 VSS sky130_fd_pr__res_high_po w=0.35 l=66
 xrt4 t3 t4 VSS sky130_fd_pr__res_high_po w=0.35 l=66
 xrt5 t4 t5 VSS sky130_fd_pr__res_high_po w=0.35 l=66
 xrt6 t5 t6 VSS sky130_fd_pr__res_high_po w=0.35 l=66
-xrt7 t6 VFB VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xrt7 t6 t7 VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xrt8 t7 t8 VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xrt9 t8 VFB VSS sky130_fd_pr__res_high_po w=0.35 l=66
 
-* lower string, 32 units
+* lower string, 41 units
 xrb1 VFB b1 VSS sky130_fd_pr__res_high_po w=0.35 l=66
 xrb2 b1 b2 VSS sky130_fd_pr__res_high_po w=0.35 l=66
 xrb3 b2 b3 VSS sky130_fd_pr__res_high_po w=0.35 l=66
@@ -43,11 +45,20 @@ xrb28 b27 b28 VSS sky130_fd_pr__res_high_po w=0.35 l=66
 xrb29 b28 b29 VSS sky130_fd_pr__res_high_po w=0.35 l=66
 xrb30 b29 b30 VSS sky130_fd_pr__res_high_po w=0.35 l=66
 xrb31 b30 b31 VSS sky130_fd_pr__res_high_po w=0.35 l=66
-xrb32 b31 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xrb32 b31 b32 VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xrb33 b32 b33 VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xrb34 b33 b34 VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xrb35 b34 b35 VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xrb36 b35 b36 VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xrb37 b36 b37 VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xrb38 b37 b38 VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xrb39 b38 b39 VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xrb40 b39 b40 VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xrb41 b40 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=66
 
 * upper capacitor, 26 units of 10 x 10 um (0.21 pF each)
-* 22.9 upper to 5 lower would set ctop rtop equal to cbot rbot. the three extra units cancel the
-* comparator input and the strings' 85 fF to substrate, and keep VFB's 6.5 pF near the
+* 22.8 upper to 5 lower would set ctop rtop equal to cbot rbot. the three extra units cancel the
+* comparator input and the strings' 110 fF to substrate, and keep VFB's 6.5 pF near the
 * comparator's copy on its reference input
 * top plates on VFB keep the metal 3 bottom-plate load on VMID and VSS
 xct1 VFB VMID sky130_fd_pr__cap_mim_m3_1 w=10 l=10
