@@ -36,16 +36,17 @@ run: all
 crossings: all $(VENV)/ready
 	$(PYTHON) crossings/run.py --jobs 2
 
-# outside ci: the model at typical and at 3.0 V slow_cold, the comparator's offsets there, and the plots in doc/
+# outside ci: the model at typical (1 mA and the light-load rows), at 3.6 V and at 3.0 V slow_cold, and the plots in doc/
 MODEL := $(BUILD)/model
 
 model: all $(VENV)/ready
 	signoff sim signoff/kolra.toml model --corner typical -j 1 --out $(MODEL)/typical
+	signoff sim signoff/kolra.toml model --corner typical --at vdd=3.6 -j 1 --out $(MODEL)/typical_3v6
 	signoff sim signoff/kolra.toml model --corner slow_cold --at vdd=3.0 -j 1 --out $(MODEL)/slow_cold_3v0
-	signoff sim signoff/kolra.toml comparator_offset --corner slow_cold --samples 20 -j 1 --out $(MODEL)/offset
 	$(PYTHON) -m model.plots --typical $(MODEL)/typical/spec/model/typical_vdd_3.3 \
-		--low-supply $(MODEL)/slow_cold_3v0/spec/model/slow_cold_vdd_3.0 \
-		--offsets $(MODEL)/offset/spec/comparator_offset --out doc
+		--light $(MODEL)/typical/spec/model/typical_iload_10u_vdd_3.3 $(MODEL)/typical/spec/model/typical_iload_100u_vdd_3.3 \
+		--high-supply $(MODEL)/typical_3v6/spec/model/typical_vdd_3.6 \
+		--low-supply $(MODEL)/slow_cold_3v0/spec/model/slow_cold_vdd_3.0 --out doc
 
 # the configurations side by side, each printed whole when it ends
 signoff: all

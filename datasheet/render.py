@@ -197,7 +197,8 @@ def bench_log(spec, bench, folder="*"):
 def model_table(spec):
     lines = []
     for corner in CORNERS:
-        log = bench_log(spec, "model", f"{corner}_*")
+        # the light-load runs at typical sit beside the 1 mA one under their iload
+        log = bench_log(spec, "model", f"{corner}_vdd_*")
         model, transistors, error = (printed(log, name) for name in MODEL_FIGURES)
         lines.append([corner, f"{model:.2f}%", f"{transistors:.2f}%", f"{error:.2f}"])
     return list_table(["Corner", "Model", "Transistors", "Difference (points)"], lines)

@@ -3,9 +3,11 @@ Model
 
 The model is a Python description of the whole chain (``model/chain.py``), fed with
 parameters that the ``model`` testbench extracts from block simulations at the corner that
-signoff names. The same testbench then simulates the whole circuit at 1 mA and 3.3 V from the
-steady-state testbench and prints the model's efficiency against the transistors'. The core
-of the model uses the Python standard library only, and the plots use numpy and matplotlib.
+signoff names. The same testbench then simulates the whole circuit and prints the model's
+figures beside the transistors'. Without a load parameter it runs the steady-state testbench
+at 1 mA. With ``iload`` set by its row it runs the light-load testbench at that load, over one
+burst period from a grant to the next grant. The core of the model and its testbenches use the
+Python standard library only, and the plots use numpy and matplotlib.
 
 Equations
 ---------
@@ -13,35 +15,82 @@ Equations
 The chain draws half of VMID's charge from VIN, so its ideal efficiency is VOUT over VIN/2
 (72.7% at 3.3 V) whatever VMID is. The input power is
 
-    P = VIN (I_VMID / 2 + I_VIN,idle) + f_g (E_drive + E_stage)
+    P = VIN (I_VMID / 2 + I_VIN,idle) + f_g E_grant
       + VDD18 (I_VDD18,idle + I_LDO,VDD18) + f_g E_logic + P_comparator
 
-where I_VMID is the load plus the LDO's bias on VMID and the divider's current, and f_g is
-the grant rate. E_drive is the gate-drive energy from VIN per grant and E_stage the rest of
-the VIN energy beyond the ideal 2:1 draw (bottom-plate and top-plate charge and
-shoot-through). E_logic is the VDD18 energy of the clock gate and the clock generator per
-grant. The comparator's power is weighted by the share of clocks that carry a request.
+where I_VMID is the load plus the LDO's bias on VMID and the divider's current, f_g is the
+grant rate and E_grant = E_drive + E_stage is the energy from VIN per grant beyond the ideal 2:1
+draw. E_drive is the clock generator's share and E_stage the stage's own (bottom-plate and
+top-plate charge and shoot-through). E_logic is the VDD18 energy of the stage's clock gate and
+the clock generator per grant. The comparator and its clock gate draw
 
-The grant rate follows from a clock-by-clock model of VMID. At rest the stage sits in
-phase 2, so VMID falls by I_VMID / ((Cfly + Cmid) f) each clock (48 mV at 1 mA). A grant that
-starts at VMID = V0 moves
+    P_comparator = f (s ((1 − a) E_quiet + a E_asking) + (1 − s) E_held)
 
-    dQ = Cs (VIN − 2 V0) (1 − exp(−t1 / ((R1 + R2) Cs))),   Cs = Cfly Cmid / (Cfly + Cmid)
+where f is the 15 MHz clock, s the share of clocks that are sampled and a the share of sampled
+clocks that carry a request. E_held is the energy of a clock that the gate holds back, which is
+the gate's own CLK pin and the comparator's leakage.
 
-into Cmid in phase 1 and as much into Cfly, where t1 is the time both phase 1 switches
-conduct. Phase 2 shares the charge, so VMID gains (2 dQ − q_b) / (Cfly + Cmid), where q_b is
-the bottom-plate charge that the closing phase 1 switches take from Cmid (the dip of VMID).
-For full settling this is the step 2r(1 − r)(VIN − 2 V0) with r = Cfly / (Cfly + Cmid). The
-comparator samples VMID at each falling edge against its lower trip point, or its upper one
-while it requests, and the request is granted at the next rising edge. The sample half a
-clock after a grant sees Cmid alone, before phase 2. The rate is the count of grants over
-the last 300 of 600 clocks. Between grants this is the load charge over the charge per
-grant, and at 3.0 V it reaches every clock.
+A grant that starts at VMID = V0 moves
+
+    dQ = k Cs (VIN − 2 V0),   Cs = Cfly Cmid / (Cfly + Cmid)
+
+into Cmid in phase 1 and as much into Cfly. Phase 2 shares the charge, so VMID gains
+(2 dQ − q_b) / (Cfly + Cmid), where q_b is the bottom-plate charge that the closing phase 1
+switches take from Cmid (the dip of VMID). The share k is taken from the grant testbench, which
+holds VMID at V_h and counts the charge Q_h that each grant leaves there:
+
+    k = (Q_h + q_b) / (2 Cs (VIN − 2 V_h))
+
+VMID is followed clock by clock. At rest the stage sits in phase 2, so VMID falls by
+I_VMID / ((Cfly + Cmid) f) each clock (48 mV at 1 mA). The comparator samples VMID at a sampled
+falling edge against its lower trip point, or its upper one while its held decision is a
+request, and the request is granted at the next rising edge. The sample half a clock after a
+grant sees Cmid alone, before phase 2.
+
+The controller's sampling law is followed as it is written in its RTL. Every clock is sampled at
+full rate. After 8 sampled denials in a row one clock in two is sampled, after 8 more one in
+four, then one in eight. The sampled clocks are those whose 3-bit phase count is a multiple of
+the step. A sampled request returns the controller to full rate from the next clock, and a
+grant is made only on a sampled clock. The model starts at the lower trip point, lets 4 grants
+pass and then takes the rate, the sampled share and the VMID figures over the next 12 whole
+burst periods, from a grant to a grant.
 
 The stage's output resistance is the root sum of squares of the slow-switching limit
-1/(4 Cfly f) and the fast-switching limit (R1 + R2 + R3 + R4)/2, which is 2 Ron for four
-equal switches. The LDO's headroom is the VMID trough less the dropout at the load. The output
-ripple spectrum is VMID's spectrum times the LDO's rejection at each harmonic.
+1/(4 Cfly f) and the fast-switching limit (R1 + R2 + R3 + R4)/2, which is 2 Ron for four equal
+switches. The LDO's headroom is the VMID trough less the dropout at the load.
+
+Output ripple
+~~~~~~~~~~~~~
+
+The ripple is taken from one stretch of the model's VMID waveform that holds a whole number of
+burst periods, the shortest over which the clock-by-clock record repeats. Within a clock the
+waveform follows the dip, the phase 1 charge with the time constant R1 Cs, and the phase 2
+sharing with R2 Cs. The stretch is treated as one period of a periodic wave, so its harmonics
+fall on multiples of the burst rate. Each harmonic passes through the LDO's measured transfer
+from VMID to VOUT in gain and phase, and VOUT's peak-to-peak ripple is read from the sum. The
+testbench prints it beside the steady-state testbench's ripple at 1 mA.
+
+Headroom and the no-load margin
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At 3.3 and 3.6 V the comparator's offset moves both trip points, and the model's burst settles
+differently, so the headroom is drawn against offsets out to the offset row's 12 mV at the
+comparator's input, referred to VMID through the divider's ratio. At 3.0 V the stage is granted
+every clock at 1 mA and the offset does not move the trough. What bears on the offset there is
+the no-load case: the upper trip point plus the offset must stay below VIN/2, or VMID never
+reaches it and the stage switches every clock. The plot gives that margin against the offset.
+
+Controller
+~~~~~~~~~~
+
+The controller runs from VDDD and is not in the efficiency. The testbench reports an estimate
+of its clock power from the kit's Liberty file at the corner (``tt_025C_1v80``,
+``ss_n40C_1v60`` or ``ff_100C_1v95``). Each flop costs its CLK pin's internal energy plus its pin
+capacitance times VDD squared per clock, at an input transition of 0.1 ns. Once READY is high,
+the 3-bit phase count and the CLK pins of the two clock gates run at 15 MHz, and the rate and
+denial registers (5 flops) run on the counted clocks, which are the sampled ones less the
+denials at the slowest rate. Each counted clock also costs the gate's output pulse. The
+soft-start registers and the synchroniser are stopped. Logic between the flops is not counted.
 
 Parameters
 ----------
@@ -55,131 +104,113 @@ Deck                Parameters
 ==================  ==============================================================
 ``stage.sp``        R1 + R2 and R3 + R4 from the power stage's impedance at 5 MHz
                     with its gates held in each phase (VMID 1.42 V), Cfly and Cmid
-``grant.sp``        dlclkp, clock generator and power stage through idle clocks and
-                    single grants every fourth clock, VMID held at 1.42 V through
-                    50 ohm: E_drive, E_stage, E_logic, t1, the VMID dip, idle currents
-``comparator.sp``   divider and extracted comparator: divider current, power with and
-                    without a request, trip points on 1 mV a clock ramps of VMID,
-                    and the noise estimate
+``grant.sp``        dlclkp, clock generator and power stage through 8 idle clocks and
+                    4 grants every fourth clock, VMID held at 1.42 V through 50 ohm:
+                    E_drive, E_stage, E_logic, Q_h, the VMID dip and the idle currents
+``comparator.sp``   divider, sampling clock gate and extracted comparator: divider
+                    current, E_quiet, E_asking and E_held, both trip points at VMID
+                    by bisection of a DC input, and the noise estimate
 ``ldo.sp``          bias on VMID and VDD18 from 0 to 3 mA at VMID 1.40 and 1.50 V,
-                    dropout at 1 and 3 mA, rejection from 10 kHz to 100 MHz, loop gain
+                    dropout at 1 and 3 mA, transfer from VMID to VOUT in gain and
+                    phase from 1 kHz to 1 GHz at 1 mA, loop gain
 ==================  ==============================================================
+
+The grant testbench's window runs 16 time constants of 50 ohm and 1.4 nF past the last grant,
+so the charge of every grant has reached the holding source. The testbench prints how far VMID
+still is from its idle level at the window's end, and the model testbench stops if that is more
+than 50 uV.
 
 The noise is an estimate. ngspice has no periodic noise analysis, so ``.noise`` is run at the
 input pair's gates with the divider, the reference resistors and their capacitors, referred
 to VMID and integrated from 1 kHz to 1 GHz. The input pair's own noise during evaluation is
 not included.
 
-The figures below come from ``signoff sim signoff/kolra.toml model --corner C -j 1`` at
-commit baa5678 for slow_cold and fast_hot, and from ``make model`` (the same command at
-typical, and at slow_cold with ``--at vdd=3.0``) in the tree of commit 77af381.
+Testbenches and rows
+--------------------
 
-===================  =====  =======  =========  ========  ==================
-Parameter            Unit   typical  slow_cold  fast_hot  slow_cold, 3.0 V
-===================  =====  =======  =========  ========  ==================
-R1 + R2              ohm    43.4     37.2       47.5      48.6
-R3 + R4              ohm    38.6     32.6       43.4      43.0
-Cfly                 pF     400.4    356.2      446.7     356.0
-Cmid                 pF     1000     890        1116      890
-E_drive              pJ     22.1     21.1       23.1      16.8
-E_stage              pJ     16.1     14.3       18.4      10.7
-E_logic              pJ     0.46     0.35       0.62      0.35
-t1                   ns     29.6     29.7       29.6      29.2
-VMID dip             mV     7.0      7.7        6.5       7.3
-VIN idle             uA     0.12     0.16       0.10      0.05
-VDD18 idle           uA     0.11     0.06       0.50      0.06
-divider              uA     0.78     0.73       0.86      0.73
-comparator           uW     11.6     9.2        17.4      9.2
-lower trip           V      1.453    1.454      1.453     1.454
-upper trip           V      1.463    1.463      1.464     1.463
-noise at VMID        mV     0.044    0.041      0.045     0.041
-LDO on VMID, 1 mA    uA     52.0     54.4       50.9      54.4
-LDO on VDD18, 1 mA   uA     9.7      8.4        11.0      8.4
-dropout, 1 mA        mV     49.4     49.1       48.7      49.1
-dropout, 3 mA        mV     210      376        179       376
-LDO loop gain        dB     62.8     63.8       60.4      63.8
-LDO crossover        MHz    2.58     3.51       1.99      3.51
-===================  =====  =======  =========  ========  ==================
+=================  =====================================================================
+Testbench          Contents
+=================  =====================================================================
+``model``          the four block decks one after another, and beside them the
+                   steady-state testbench at 1 mA or the light-load testbench at
+                   ``iload``
+``model_grant``    the grant deck and the clock generator testbench at once
+=================  =====================================================================
 
-The LDO's currents are given at VMID 1.40 V. The model interpolates them in load and in VMID.
+===============================  ====================================  ===========================
+Row                              Figure                                Limit
+===============================  ====================================  ===========================
+``model_agreement``              ``model.efficiency_error_pts``        3 points at 1 mA, 3.3 V
+``model_agreement_10u``          ``model.efficiency_error_pts``        3 points at 10 uA, typical
+``model_agreement_100u``         ``model.efficiency_error_pts``        3 points at 100 uA, typical
+``model_grant_rate``             ``model.grant_rate_error_pct``        5% at 1 mA, 3.3 V
+``model_grant_energy``           ``model_grant.grant_energy_pj``       35 pJ, the stage's budget
+``model_grant_energy_agreement`` ``model_grant.grant_energy_error_pj`` 1 pJ against ``clock_gen``
+===============================  ====================================  ===========================
 
-Agreement
----------
-
-The row ``model_agreement`` bounds the model's efficiency against the transistors' at 1 mA
-and 3.3 V to 3 points at every corner.
-
-=========================  =======  =========  ========  ================
-Figure                     typical  slow_cold  fast_hot  slow_cold, 3.0 V
-=========================  =======  =========  ========  ================
-model efficiency (%)       62.31    62.29      62.22     59.32
-transistors (%)            63.49    62.53      63.21     59.80
-error (points)             1.18     0.24       0.99      0.48
-model grant rate (MHz)     4.25     4.65       3.75      15.0
-transistor grant rate      3.76     4.32       3.76      15.0
-model VMID trough (V)      1.381    1.363      1.382     1.409
-transistor VMID trough     1.371    1.370      1.383     1.412
-bench wall time (s)        101      106        92        180
-=========================  =======  =========  ========  ================
-
-The wall times are those of ``signoff sim`` with another two simulations running on the
-machine. The block decks take about 70 s of each, beside the whole-circuit run.
-
-At the same grant rate (fast_hot) the model still reads about 1 point low, with 29 uW more
-from VIN than the transistors. The cause has not been isolated. The first suspect is the
-energy per grant, which is taken with VMID held at 1.42 V while the grants of the whole
-circuit start near 1.38 V.
+The grant energy rows hold VMID at different levels (1.42 V in the grant deck, 1.46 V in the
+clock generator testbench) and drive the clock differently (the kit's clock gate against an
+ideal source through 1 kohm). Both leave out the ideal 2:1 draw, so the energy beyond it moves
+little with VMID and the two must agree.
 
 Plots
 -----
 
-``make model`` writes the plots below, and ``doc/model_plots.json`` with the figures behind
-them and the runs that they came from. The offsets are the 20 samples of
-``signoff sim signoff/kolra.toml comparator_offset --corner slow_cold --samples 20``, read from
-the trip points that each sample's log prints.
+``make model`` runs the model testbench at typical (3.3 V, and with it the light-load rows), at
+typical and 3.6 V, and at slow_cold and 3.0 V, and writes the plots below with
+``doc/model_plots.json``, which holds the figures behind them and names the runs they came from.
 
 .. image:: model_efficiency.png
 
-Efficiency against load at typical and 3.3 V. The grant rate comes in whole clocks, so the
-curve steps where the period between grants changes. At about 3 mA every clock is granted and
-a single stage has no more charge to give.
+Efficiency against load from 10 uA to 3 mA at typical and 3.3 V, with the transistors' figures at
+the loads that the testbench ran. The grant rate comes in whole clocks, so the curve steps where
+the period between grants changes.
 
 .. image:: model_ripple.png
 
-Ripple spectrum at 1 mA, typical. VMID swings by 157 mV at the grant rate. The sum of the
-harmonics at VOUT is 24 mV, a bound on the peak-to-peak ripple, since the rejection is known
-in magnitude only. The transistors give 5.5 mV.
+Harmonics of VMID and of VOUT at 1 mA, typical, over the repeating stretch of the burst. The
+legend gives the model's VOUT ripple and the transistors'.
 
 .. image:: model_headroom.png
 
-Headroom at 1 mA, slow_cold and VIN 3.0 V, for each offset sample less the samples' mean. The
-stage is granted every clock at 3.0 V, so the comparator's offset does not move the trough,
-and the headroom is 1.360 V against the 1.25 V budget.
+Headroom at 1 mA against the comparator's offset at 3.3 and 3.6 V, typical, and the no-load
+margin at 3.0 V, slow_cold.
+
+Planted fault
+-------------
+
+The patch ``tests/cases/faults/power_stage_s1_width.patch`` draws S1 with 48 fingers of 10 um
+where the stage has 24, with its junction areas worked out for 48 fingers and its comment kept.
+Its gate charge doubles, and row ``model_grant_energy`` must fail on it at every corner.
 
 Design failures
 ---------------
 
 The first noise estimate was taken between the latch outputs with the clock low. At that
-operating point the latch sits at its balanced point, which is not a small-signal amplifier,
-and the estimate read 1.1 V at VMID. The estimate was therefore moved to the input pair's
-gates.
+operating point the latch sits at its balanced point, which is not a small-signal amplifier.
+The estimate was moved to the input pair's gates.
 
 At 3.0 V the stage is granted every clock, so the steady-state testbench's latency measures
 find no falling request and fail. The model testbench lets exactly those two measures fail,
 as the steady-state testbench does.
 
-At typical the sample two clocks after a grant lies within 1.4 mV of the lower trip point, in
-the transistors and in the model alike. The model's VMID there is 1.4 mV lower, so it
-alternates between grants every 3 and every 4 clocks where the transistors grant every 4.
-The trip points are measured on a ramp of 1 mV a clock and are known to 1 mV. This is the
-largest error of the three corners.
+The grant deck's window ended 3.7 time constants after the last grant, so the charge still on
+Cmid and Cfly was counted as loss and the energy per grant read about 5 pJ high. The window now
+runs 16 time constants past the last grant and the testbench checks that VMID has settled.
 
-Planted fault
--------------
+The phase 1 charge taken from the conduction time and the small-signal R1 read about 3% low,
+so the model's VMID sat lower than the transistors' and its grants came every 3 or 4 clocks
+where the transistors' came every 4. The share is now taken from the charge that the grant deck
+counts at its held VMID.
 
-The patch ``tests/cases/faults/power_stage_s1_width.patch`` gives S1 24 fingers of 20 um
-instead of 10 um. On a copy of the tree with the patch applied, ``signoff sim
-signoff/kolra.toml clock_gen --corner typical,slow_cold,fast_hot --at vdd=3.3`` gave
-37.2, 36.1 and 38.4 pJ against the 35 pJ of row ``grant_energy``, and the model testbench at
-typical extracted R1 + R2 of 29.0 ohm (43.4 ohm without it) and E_drive of 25.6 pJ
-(22.1 pJ).
+The trip points were read on ramps of 1 mV a clock, which places them only to within 1 mV, while
+the transistors' sample two clocks after a grant lies within about 1 mV of the lower trip point.
+They are now found by bisection of a DC input, as in the offset testbench.
+
+ngspice writes its messages unbuffered, so they landed inside the printed table lines and the
+LDO's transfer could not be read. The messages now go to a file of their own, which is searched
+for errors with the printed lines.
+
+The gated comparator clock lost its first pulse in the trip search, because the operating point
+could leave the gate's latch closed, and the prior decision was then overwritten. The gate's
+latch is now set with the prior decision.

@@ -3,15 +3,18 @@ import sys
 import time
 from pathlib import Path
 
-from . import chain, parameters, spice
+from . import chain, controller, parameters, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 BLOCKS = ["stage", "grant", "comparator", "ldo"]
 # at 3.0 V the stage is granted every clock and the steady deck's latency measures find no request
 STEADY_MAY_FAIL = ("asked", "served")
-SUFFIXES = {"V": "v", "ohm": "ohm", "pF": "pf", "pJ": "pj", "ns": "ns", "mV": "mv", "uA": "ua",
+SUFFIXES = {"V": "v", "ohm": "ohm", "pF": "pf", "pJ": "pj", "pC": "pc", "ns": "ns", "mV": "mv", "uA": "ua",
             "uW": "uw", "dB": "db", "MHz": "mhz", "deg": "deg"}
+LIGHT = ("efficiency_pct", "grant_period_us", "sampled_share", "load_ua", "vin_uw", "vdd18_uw")
+# a grant deck window that ends before VMID settles leaves part of the last grants' charge uncounted
+UNSETTLED_UV = 50
 
 
 def block_values(printed):
@@ -24,10 +27,117 @@ def block_values(printed):
     return values
 
 
-def whole_circuit(header, netlist, folder):
-    text = spice.assemble(ROOT / "benches" / "steady.sp", header, netlist, ROOT)
-    text += "\n" + (DECKS / "window.inc").read_text()
+def settled(printed):
+    left = printed.get("unsettled_uv")
+    if left is None:
+        raise spice.SimulationError("the grant deck printed no unsettled_uv")
+    if abs(left) > UNSETTLED_UV:
+        raise spice.SimulationError(f"VMID is {left:.0f} uV from its level at the end of the grant window")
+
+
+def blocks(folder, header, netlist, names=BLOCKS):
+    """Printed figures and tables of the block decks, run one after another."""
+    printed, tables = {}, {}
+    for name in names:
+        text = spice.assemble(DECKS / f"{name}.sp", header, netlist, ROOT)
+        log = spice.finish(spice.start(text, folder, name))
+        printed.update(spice.figures(log))
+        tables.update(spice.tables(log))
+    return printed, tables
+
+
+def extract(folder, header, netlist, corner, vin, vdd18):
+    """Every parameter from the block decks, written to the run's parameter file and read back."""
+    printed, printed_tables = blocks(folder, header, netlist)
+    settled(printed)
+    values = {"vin": vin, "vdd18": vdd18, **block_values(printed)}
+    tables = {name: printed_tables[name] for name in parameters.TABLES if name in printed_tables}
+    missing = [name for name in parameters.UNITS if name not in values]
+    missing += [name for name in parameters.TABLES if name not in tables]
+    if missing:
+        raise spice.SimulationError(f"the block decks printed no {', '.join(missing)}")
+    path = Path(folder) / "parameters.json"
+    parameters.write(path, corner, values, tables, run=os.path.relpath(folder, ROOT))
+    return parameters.read(path)
+
+
+def load_of(text):
+    """A load given as a parameter, in amperes, with SPICE's scale suffixes."""
+    scales = {"m": 1e-3, "u": 1e-6, "n": 1e-9}
+    text = text.strip().lower()
+    scale = scales.get(text[-1:], 1)
+    value = spice.number(text[:-1] if text[-1:] in scales else text) * scale
+    if not 0 < value <= 10e-3:
+        raise ValueError(f"load {text!r} is outside 0 to 10 mA")
+    return value
+
+
+def whole_circuit(header, netlist, folder, light):
+    if light:
+        text = spice.assemble(ROOT / "benches" / "light.sp", header, netlist, ROOT, drop_params=("iload",))
+    else:
+        text = spice.assemble(ROOT / "benches" / "steady.sp", header, netlist, ROOT)
+        text += "\n" + (DECKS / "window.inc").read_text()
     return spice.start(text, folder, "whole")
+
+
+def transistors(whole, light, load):
+    """The whole circuit's figures under the names the comparison uses."""
+    if light:
+        printed = spice.printed(spice.finish(whole), LIGHT)
+        measured = {"efficiency_pct": printed["efficiency_pct"], "load": 1e-6 * printed["load_ua"],
+                    "grant_rate_mhz": 1 / printed["grant_period_us"], "sampled_share": printed["sampled_share"],
+                    "vin_uw": printed["vin_uw"], "vdd18_uw": printed["vdd18_uw"]}
+    else:
+        printed = spice.figures(spice.finish(whole, STEADY_MAY_FAIL))
+        measured = {"efficiency_pct": printed["transistor_efficiency_pct"], "load": 1e-3 * printed["transistor_load_ma"],
+                    "grant_rate_mhz": printed["transistor_grant_rate_mhz"], "vin_uw": printed["transistor_vin_uw"],
+                    "vdd18_uw": printed["transistor_vdd18_uw"], "vmid_trough_v": printed["transistor_vmid_trough_v"],
+                    "vmid_mean_v": printed["transistor_vmid_mean_v"], "ripple_mv": printed["transistor_ripple_mv"]}
+    if abs(measured["load"] / load - 1) > 0.02:
+        raise spice.SimulationError(f"the whole circuit carried {1e6 * measured['load']:.4g} uA, not {1e6 * load:.4g} uA")
+    return measured
+
+
+def compare(model, operation, measured, load, light):
+    si = model["values"]
+    ldo = chain.Ldo(model["tables"])
+    efficiency = 100 * operation.efficiency
+    rate = 1e-6 * operation.rate
+    figures = {
+        "load_ua": 1e6 * load,
+        "efficiency_error_pts": abs(efficiency - measured["efficiency_pct"]),
+        "grant_rate_error_pct": 100 * abs(rate / measured["grant_rate_mhz"] - 1),
+        "model_efficiency_pct": efficiency,
+        "transistor_efficiency_pct": measured["efficiency_pct"],
+        "model_grant_rate_mhz": rate,
+        "transistor_grant_rate_mhz": measured["grant_rate_mhz"],
+        "model_vin_uw": 1e6 * operation.vin_power,
+        "transistor_vin_uw": measured["vin_uw"],
+        "model_vdd18_uw": 1e6 * operation.vdd18_power,
+        "transistor_vdd18_uw": measured["vdd18_uw"],
+        "model_sampled_share": operation.cycle.sampled,
+        "model_comparator_uw": 1e6 * operation.comparator_power,
+        "model_grant_energy_pj": 1e12 * chain.grant_energy(si),
+        "model_phase1_share": chain.phase1_share(si),
+        "model_vmid_current_ua": 1e6 * operation.vmid_current,
+        "model_vmid_mean_v": operation.cycle.mean,
+        "model_vmid_trough_v": operation.cycle.trough,
+        "model_headroom_v": operation.headroom,
+    }
+    if light:
+        figures["transistor_sampled_share"] = measured["sampled_share"]
+    else:
+        clocks = chain.repeat(operation.cycle)
+        samples = chain.waveform(si, si["vin"], operation.vmid_current, operation.cycle, clocks=clocks)
+        figures.update({
+            "transistor_vmid_mean_v": measured["vmid_mean_v"],
+            "transistor_vmid_trough_v": measured["vmid_trough_v"],
+            "model_ripple_mv": 1e3 * chain.ripple(samples, len(samples) / clocks * chain.CLOCK, ldo.transfer),
+            "transistor_ripple_mv": measured["ripple_mv"],
+            "model_rout_ohm": chain.output_resistance(si["cfly"], chain.CLOCK, si["r_phase1"], si["r_phase2"]),
+        })
+    return figures
 
 
 def main():
@@ -35,89 +145,35 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     corner = os.environ["SIGNOFF_CORNER"]
     vin, vdd18 = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDD18"])
+    given = os.environ.get("SIGNOFF_ILOAD")
+    light = given is not None
+    load = load_of(given) if light else 1e-3
     began = time.monotonic()
 
     # the whole circuit runs beside the blocks
-    whole = whole_circuit(header, netlist, folder)
+    whole = whole_circuit(header, netlist, folder, light)
     try:
-        figures = compare(whole, folder, header, netlist, corner, vin, vdd18, began)
+        model = extract(folder, header, netlist, corner, vin, vdd18)
+        operation = chain.operate(model["values"], chain.Ldo(model["tables"]), load, vin, vdd18)
+        blocks_s = time.monotonic() - began
+        measured = transistors(whole, light, load)
     finally:
         if whole.poll() is None:
             whole.kill()
             whole.wait()
+
+    figures = compare(model, operation, measured, load, light)
+    figures["controller_uw"] = 1e6 * controller.power(corner, operation.cycle)
+    figures["block_seconds"] = blocks_s
+    figures["bench_seconds"] = time.monotonic() - began
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-
-
-def compare(whole, folder, header, netlist, corner, vin, vdd18, began):
-
-    # blocks
-    values = {"vin": vin, "vdd18": vdd18}
-    tables = {}
-    for name in BLOCKS:
-        text = spice.assemble(DECKS / f"{name}.sp", header, netlist, ROOT)
-        log = spice.finish(spice.start(text, folder, name))
-        printed = spice.figures(log)
-        values.update(block_values(printed))
-        printed_tables = spice.tables(log)
-        for table, units in parameters.TABLES.items():
-            key = f"{table}_{SUFFIXES[units[-1]]}"
-            if key in printed_tables:
-                tables[table] = printed_tables[key]
-        if name == "grant":
-            held_charge = printed["held_grant_charge_pc"]
-    missing = [name for name in parameters.UNITS if name not in values]
-    missing += [name for name in parameters.TABLES if name not in tables]
-    if missing:
-        raise spice.SimulationError(f"the block decks printed no {', '.join(missing)}")
-
-    # parameter file, then the model from it alone
-    path = folder / "parameters.json"
-    parameters.write(path, corner, values, tables, run=os.path.relpath(folder, ROOT))
-    model = parameters.read(path)
-    si = model["values"]
-    ldo = chain.Ldo(model["tables"])
-    operation = chain.operate(si, ldo, 1e-3, vin, vdd18)
-    blocks_s = time.monotonic() - began
-
-    # transistors
-    measured = spice.figures(spice.finish(whole, STEADY_MAY_FAIL))
-    transistor = measured["transistor_efficiency_pct"]
-    if abs(measured["transistor_load_ma"] - 1) > 0.01:
-        raise spice.SimulationError(f"the whole circuit carried {measured['transistor_load_ma']} mA")
-
-    efficiency = 100 * operation.efficiency
-    share = chain.settled_share(si["phase1_conduction"], si["r_phase1"], si["cfly"], si["cmid"])
-    figures = {
-        "efficiency_error_pts": abs(efficiency - transistor),
-        "model_efficiency_pct": efficiency,
-        "transistor_efficiency_pct": transistor,
-        "model_grant_rate_mhz": 1e-6 * operation.rate,
-        "transistor_grant_rate_mhz": measured["transistor_grant_rate_mhz"],
-        "model_vin_uw": 1e6 * operation.vin_power,
-        "transistor_vin_uw": measured["transistor_vin_uw"],
-        "model_vdd18_uw": 1e6 * operation.vdd18_power,
-        "transistor_vdd18_uw": measured["transistor_vdd18_uw"],
-        "model_vmid_mean_v": operation.cycle.mean,
-        "transistor_vmid_mean_v": measured["transistor_vmid_mean_v"],
-        "model_vmid_trough_v": operation.cycle.trough,
-        "transistor_vmid_trough_v": measured["transistor_vmid_trough_v"],
-        "model_headroom_v": operation.headroom,
-        "model_rout_ohm": chain.output_resistance(si["cfly"], chain.CLOCK, si["r_phase1"], si["r_phase2"]),
-        "model_phase1_share": share,
-        "model_held_grant_charge_pc": 1e12 * (2 * chain.phase1_charge(vin, 1.42, si["cfly"], si["cmid"], share)
-                                              - si["vmid_dip"] * si["cmid"]),
-        "held_grant_charge_pc": held_charge,
-        "model_vmid_current_ua": 1e6 * operation.vmid_current,
-        "block_seconds": blocks_s,
-        "bench_seconds": time.monotonic() - began,
-    }
-    return figures
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, parameters.ParameterError, KeyError, ValueError) as error:
+    except (spice.SimulationError, parameters.ParameterError, controller.LibertyError, OSError, KeyError,
+            ValueError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

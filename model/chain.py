@@ -1,9 +1,13 @@
 import bisect
+import cmath
 import math
 from dataclasses import dataclass
 
 CLOCK = 15e6
 VOUT = 1.2
+VREF = 1.2
+SLOWEST = 8
+DENIALS = 8
 
 
 def series(first, second):
@@ -31,21 +35,32 @@ def full_grant_step(ratio, vin, vmid):
     return 2 * ratio * (1 - ratio) * (vin - 2 * vmid)
 
 
-def settled_share(conduction, r_phase1, cfly, cmid):
-    return 1 - math.exp(-conduction / (r_phase1 * series(cfly, cmid)))
-
-
 def phase1_charge(vin, vmid, cfly, cmid, share):
     """Charge into cmid in phase 1, and as much into cfly."""
     return series(cfly, cmid) * (vin - 2 * vmid) * share
+
+
+def phase1_share(values):
+    """Share of the settled phase 1 charge that a grant moves, from the charge one gave a held VMID."""
+    cfly, cmid = values["cfly"], values["cmid"]
+    full = 2 * series(cfly, cmid) * (values["vin"] - 2 * values["vmid_hold"])
+    if full <= 0:
+        raise ValueError("the grant deck held VMID at or above VIN/2")
+    return (values["grant_charge"] + values["vmid_dip"] * cmid) / full
+
+
+def grant_charge(values, vmid):
+    """Charge that a grant starting from vmid leaves on VMID, less the bottom plate's."""
+    share = phase1_share(values)
+    return 2 * phase1_charge(values["vin"], vmid, values["cfly"], values["cmid"], share) - values["vmid_dip"] * values["cmid"]
 
 
 def grant_rate(load_charge_rate, charge_per_grant):
     return load_charge_rate / charge_per_grant
 
 
-def grant_energy(drive, stage):
-    return drive + stage
+def grant_energy(values):
+    return values["drive_energy"] + values["stage_energy"]
 
 
 def droop_per_clock(current, cfly, cmid, frequency=CLOCK):
@@ -60,19 +75,41 @@ def interpolate(points, x):
     return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
 
 
-def rejection_db(table, frequency):
-    points = sorted((math.log10(f), db) for f, db in table)
-    return interpolate(points, math.log10(frequency))
+def unwrapped(phases):
+    """Phases in degrees without the jumps of 360 that cph leaves at the ends of its range."""
+    out = [phases[0]]
+    for phase in phases[1:]:
+        step = phase - out[-1]
+        out.append(out[-1] + step - 360 * round(step / 360))
+    return out
+
+
+class Transfer:
+    """VMID to VOUT in gain and phase, straight lines in log frequency between measured points."""
+
+    def __init__(self, rows):
+        rows = sorted(rows)
+        if len(rows) < 2:
+            raise ValueError("the ldo's transfer needs two frequencies")
+        logs = [math.log10(row[0]) for row in rows]
+        self.gain = list(zip(logs, [row[1] for row in rows]))
+        self.phase = list(zip(logs, unwrapped([row[2] for row in rows])))
+        self.low, self.high = logs[0], logs[-1]
+
+    def __call__(self, frequency):
+        x = min(max(math.log10(frequency), self.low), self.high)
+        magnitude = 10 ** (interpolate(self.gain, x) / 20)
+        return cmath.rect(magnitude, math.radians(interpolate(self.phase, x)))
 
 
 class Ldo:
-    """Bias currents and dropout of the ldo against load, from its tables."""
+    """Bias currents and dropout of the ldo against load, and its transfer from VMID, from its tables."""
 
     def __init__(self, tables):
         self.vmid = self.grid(tables["ldo_vmid"])
         self.vdd18 = self.grid(tables["ldo_vdd18"])
         self.dropouts = sorted([(0.0, 0.0)] + [(load, 1e-3 * mv) for load, mv in tables["dropout"]])
-        self.rejection = tables["rejection"]
+        self.transfer = Transfer(tables["ldo_transfer"])
 
     @staticmethod
     def grid(rows):
@@ -100,34 +137,69 @@ class Ldo:
 @dataclass
 class Cycle:
     rate: float
+    sampled: float
+    counted: float
+    asking: float
     mean: float
     trough: float
     peak: float
     rests: list
     grants: list
+    samples: list
 
 
-def burst(values, vin, current, clocks=600, settle=300, offset=0.0):
-    """VMID clock by clock under the comparator and the clock gate, from the lower trip point.
+class Sampler:
+    """The controller's sampling rate, clock by clock.
 
-    A request decided at a falling edge is granted at the next rising edge. Phase 1 charges cmid
-    alone, so the sample half a clock later sees cmid before cfly shares its charge in phase 2.
+    Every clock is sampled at full rate. Each run of DENIALS sampled denials halves the rate down
+    to one clock in SLOWEST, and a sampled request restores full rate from the next clock.
     """
+
+    def __init__(self, light=True):
+        self.light = light
+        self.step = 1
+        self.denials = 0
+
+    def sampled(self, clock):
+        return not self.light or clock % self.step == 0
+
+    def decided(self, request):
+        if request or not self.light:
+            self.step, self.denials = 1, 0
+            return
+        self.denials += 1
+        if self.denials == DENIALS and self.step < SLOWEST:
+            self.step, self.denials = 2 * self.step, 0
+
+
+def burst(values, vin, current, offset=0.0, light=True, settle=4, grants=12, limit=400000):
+    """VMID clock by clock under the comparator and the controller, from the lower trip point.
+
+    A request decided at a sampled falling edge is granted at the next rising edge. Phase 1
+    charges cmid alone, so the sample half a clock later sees cmid before cfly shares its charge
+    in phase 2. The window runs from a grant to the grant that starts the next whole burst, so
+    it holds whole burst periods.
+    """
+    values = dict(values, vin=vin)
     cfly, cmid = values["cfly"], values["cmid"]
     total = cfly + cmid
     period = 1 / CLOCK
-    share = settled_share(values["phase1_conduction"], values["r_phase1"], cfly, cmid)
     bottom = values["vmid_dip"] * cmid
+    share = phase1_share(values)
     trip_low = values["trip_low"] + offset
     trip_high = values["trip_high"] + offset
 
+    sampler = Sampler(light)
     vmid = trip_low
-    asked = False
-    rests, grants, samples = [], [], []
-    for _ in range(clocks):
+    asked = requesting = False
+    starts = []
+    rests, granted_list, samples, sampled_list, counted_list, asks = [], [], [], [], [], []
+    for clock in range(limit):
+        if asked:
+            starts.append(clock)
+            if len(starts) == settle + grants + 1:
+                break
         rest = vmid
-        rests.append(rest)
-        grants.append(asked)
         if asked:
             charge = phase1_charge(vin, rest, cfly, cmid, share)
             sample = rest + (charge - bottom - current * period / 2) / cmid
@@ -135,19 +207,37 @@ def burst(values, vin, current, clocks=600, settle=300, offset=0.0):
         else:
             sample = rest - current * period / 2 / total
             vmid = rest - current * period / total
+        rests.append(rest)
+        granted_list.append(asked)
         samples.append(sample)
-        asked = sample < (trip_high if asked else trip_low)
 
-    rests, grants, samples = rests[settle:], grants[settle:], samples[settle:]
-    count = sum(grants)
-    if count == 0:
-        raise ValueError("no grant in the burst model's window")
-    dips = [rest - values["vmid_dip"] for rest, granted in zip(rests, grants) if granted]
-    return Cycle(rate=count / len(grants) * CLOCK,
+        sampled = sampler.sampled(clock)
+        sampled_list.append(sampled)
+        counted_list.append(False)
+        if sampled:
+            requesting = sample < (trip_high if requesting else trip_low)
+            # a denial at the slowest rate changes no register, so the controller gives it no clock
+            counted_list[-1] = requesting or sampler.step < SLOWEST
+            sampler.decided(requesting)
+        asked = sampled and requesting
+        asks.append(asked)
+    else:
+        raise ValueError(f"fewer than {settle + grants + 1} grants in {limit} clocks")
+
+    first, last = starts[settle], starts[-1]
+    window = slice(first, last)
+    rests, granted_list, samples = rests[window], granted_list[window], samples[window]
+    sampled_count = sum(sampled_list[window])
+    clocks = last - first
+    dips = [rest - values["vmid_dip"] for rest, granted in zip(rests, granted_list) if granted]
+    return Cycle(rate=grants / clocks * CLOCK,
+                 sampled=sampled_count / clocks,
+                 counted=sum(counted_list[window]) / clocks,
+                 asking=sum(asks[window]) / sampled_count,
                  mean=(sum(rests) + sum(samples)) / (2 * len(rests)),
                  trough=min(dips + samples),
                  peak=max(rests + samples),
-                 rests=rests, grants=grants)
+                 rests=rests, grants=granted_list, samples=samples)
 
 
 @dataclass
@@ -160,59 +250,121 @@ class Operation:
     vin_power: float
     vdd18_power: float
     switching_power: float
+    comparator_power: float
     headroom: float
 
 
-def operate(values, ldo, load, vin, vdd18, offset=0.0):
-    """The chain at one load: the ideal 2:1 draw, switching per grant and the bias currents."""
+def comparator_power(values, cycle):
+    """The comparator and its clock gate: energy per sampled decision, and the held clocks' draw."""
+    decision = values["comparator_quiet"] * (1 - cycle.asking) + values["comparator_asking"] * cycle.asking
+    return CLOCK * (cycle.sampled * decision + (1 - cycle.sampled) * values["comparator_held"])
+
+
+def operate(values, ldo, load, vin, vdd18, offset=0.0, light=True):
+    """The chain at one load: the ideal 2:1 draw, switching per grant and the bias of each block."""
     vmid = values["trip_low"] + offset
     for _ in range(4):
         current = load + ldo.vmid_bias(load, vmid) + values["divider"]
-        cycle = burst(values, vin, current, offset=offset)
+        cycle = burst(values, vin, current, offset=offset, light=light)
         vmid = cycle.mean
 
     headroom = cycle.trough - ldo.dropout(load)
     vout = min(VOUT, headroom)
-    switching = cycle.rate * grant_energy(values["drive_energy"], values["stage_energy"])
+    switching = cycle.rate * grant_energy(values)
     vin_power = vin * (current / 2 + values["vin_idle"]) + switching
 
-    requests = cycle.rate / CLOCK
-    comparator = values["comparator_quiet"] * (1 - requests) + values["comparator_asking"] * requests
+    comparator = comparator_power(values, cycle)
     vdd18_power = (vdd18 * (values["vdd18_idle"] + ldo.vdd18_bias(load, vmid))
                    + cycle.rate * values["logic_energy"] + comparator)
 
     return Operation(efficiency=vout * load / (vin_power + vdd18_power), vout=vout, rate=cycle.rate,
-                     cycle=cycle, vmid_current=current, vin_power=vin_power,
-                     vdd18_power=vdd18_power, switching_power=switching, headroom=headroom)
+                     cycle=cycle, vmid_current=current, vin_power=vin_power, vdd18_power=vdd18_power,
+                     switching_power=switching, comparator_power=comparator, headroom=headroom)
 
 
-def waveform(values, vin, current, cycle, points=64):
-    """VMID through the cycle's clocks, points a clock, for its spectrum.
+def no_load_margin(values, vin, offset=0.0):
+    """VIN/2 less the upper trip point, which an unloaded VMID must still reach."""
+    return vin / 2 - (values["trip_high"] + offset)
+
+
+def offset_at_vmid(values, offset):
+    """A comparator offset at its input, referred to VMID through the divider."""
+    return offset * (values["trip_low"] + values["trip_high"]) / 2 / VREF
+
+
+def controller_power(flops, gates, energies):
+    """Clock power of the controller's cells, estimated from their switching energy per clock.
+
+    flops and gates are pairs of a clock rate in Hz and a count of flops, or of clock gates whose
+    CLK pin runs at that rate. energies gives the energy per clock of a flop and of a gate's CLK pin.
+    """
+    return (sum(rate * count * energies["flop"] for rate, count in flops)
+            + sum(rate * count * energies["gate"] for rate, count in gates))
+
+
+def repeat(cycle, tolerance=1e-4):
+    """Clocks in the shortest stretch from the window's first grant that the window repeats."""
+    count = len(cycle.rests)
+    for length in range(1, count + 1):
+        if count % length or not cycle.grants[length % count]:
+            continue
+        if all(cycle.grants[k] == cycle.grants[k % length]
+               and abs(cycle.rests[k] - cycle.rests[k % length]) < tolerance for k in range(count)):
+            return length
+    return count
+
+
+def waveform(values, vin, current, cycle, points=64, clocks=None):
+    """VMID through the cycle's clocks, points a clock.
 
     Phase 1 charges cmid alone with the phase 1 time constant after the bottom-plate dip, and
     phase 2 shares that charge with cfly with the phase 2 time constant.
     """
+    values = dict(values, vin=vin)
     cfly, cmid = values["cfly"], values["cmid"]
     total = cfly + cmid
     period = 1 / CLOCK
-    share = settled_share(values["phase1_conduction"], values["r_phase1"], cfly, cmid)
+    share = phase1_share(values)
     tau1 = values["r_phase1"] * series(cfly, cmid)
     tau2 = values["r_phase2"] * series(cfly, cmid)
+    reached = 1 - math.exp(-period / 2 / tau1)
     bottom = values["vmid_dip"] * cmid
     samples = []
-    for rest, granted in zip(cycle.rests, cycle.grants):
-        charge = phase1_charge(vin, rest, cfly, cmid, share) / share if granted else 0.0
-        shared = rest + (2 * charge * share - bottom) / total
-        half = rest - values["vmid_dip"] + charge * share / cmid - current * period / 2 / cmid
+    clocks = clocks or len(cycle.rests)
+    for rest, granted in zip(cycle.rests[:clocks], cycle.grants[:clocks]):
+        charge = phase1_charge(vin, rest, cfly, cmid, share) if granted else 0.0
+        shared = rest + (2 * charge - bottom) / total
+        half = rest - values["vmid_dip"] + (charge - current * period / 2) / cmid
         for k in range(points):
             time = k * period / points
             if not granted:
                 samples.append(rest - current * time / total)
             elif time < period / 2:
-                samples.append(rest - values["vmid_dip"] + charge * (1 - math.exp(-time / tau1)) / cmid
-                               - current * time / cmid)
+                samples.append(rest - values["vmid_dip"]
+                               + (charge * (1 - math.exp(-time / tau1)) / reached - current * time) / cmid)
             else:
                 settled = shared - current * time / total
                 start = shared - current * period / 2 / total
                 samples.append(settled + (half - start) * math.exp(-(time - period / 2) / tau2))
     return samples
+
+
+def ripple(samples, rate, transfer):
+    """VOUT peak to peak from one record of whole periods of VMID at rate samples a second.
+
+    The record is taken as one period of a periodic wave, so each harmonic passes through the
+    ldo's complex transfer at its own frequency.
+    """
+    count = len(samples)
+    if count < 4:
+        raise ValueError("too short a record for a ripple")
+    mean = sum(samples) / count
+    out = [0.0] * count
+    for harmonic in range(1, count // 2 + 1):
+        angle = -2 * math.pi * harmonic / count
+        component = sum((sample - mean) * cmath.exp(1j * angle * n) for n, sample in enumerate(samples))
+        weight = 1 if 2 * harmonic == count else 2
+        component *= weight / count * transfer(harmonic * rate / count)
+        for n in range(count):
+            out[n] += (component * cmath.exp(-1j * angle * n)).real
+    return max(out) - min(out)

@@ -13,13 +13,15 @@ UNITS = {
     "drive_energy": ("pJ", 1e-12),
     "stage_energy": ("pJ", 1e-12),
     "logic_energy": ("pJ", 1e-12),
-    "phase1_conduction": ("ns", 1e-9),
+    "grant_charge": ("pC", 1e-12),
+    "vmid_hold": ("V", 1),
     "vmid_dip": ("mV", 1e-3),
     "vin_idle": ("uA", 1e-6),
     "vdd18_idle": ("uA", 1e-6),
     "divider": ("uA", 1e-6),
-    "comparator_quiet": ("uW", 1e-6),
-    "comparator_asking": ("uW", 1e-6),
+    "comparator_quiet": ("pJ", 1e-12),
+    "comparator_asking": ("pJ", 1e-12),
+    "comparator_held": ("pJ", 1e-12),
     "trip_low": ("V", 1),
     "trip_high": ("V", 1),
     "noise_vmid": ("mV", 1e-3),
@@ -33,7 +35,7 @@ TABLES = {
     "ldo_vmid": ("V", "A", "uA"),
     "ldo_vdd18": ("V", "A", "uA"),
     "dropout": ("A", "mV"),
-    "rejection": ("Hz", "dB"),
+    "ldo_transfer": ("Hz", "dB", "deg"),
 }
 
 

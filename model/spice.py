@@ -9,6 +9,8 @@ ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too 
                    r"no such command|unable to open|undefined parameter|too (few|many) parameters", re.I)
 MEASURE = re.compile(r"measure\s+(\w+)\s", re.I)
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I)
+PARAM = re.compile(r"^\.param\s+(\w+)\s*=", re.I)
+PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
 class SimulationError(RuntimeError):
@@ -57,6 +59,23 @@ def tables(log):
     return found
 
 
+def printed(log, names):
+    """The values of plain 'NAME = VALUE' lines for the names given, each printed once."""
+    found = {}
+    for line in log.splitlines():
+        match = PRINTED.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, value = match.group(1), number(match.group(2))
+        if name in found and found[name] != value:
+            raise SimulationError(f"{name} printed twice, as {found[name]} and {value}")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError(f"the log printed no {', '.join(missing)}")
+    return found
+
+
 def errors(log, may_fail=()):
     """Lines that void a run, less the failed measures that the deck expects."""
     found = []
@@ -70,12 +89,20 @@ def errors(log, may_fail=()):
     return found
 
 
-def assemble(deck, header, netlist, root):
-    """A deck of the project with the corner's models and the netlist as signoff drew it."""
+def assemble(deck, header, netlist, root, drop_params=()):
+    """A deck of the project with the corner's models and the netlist as signoff drew it.
+
+    The deck's own defaults of drop_params are left out, so the header's values hold.
+    """
     deck = Path(deck)
     lines = deck.read_text().splitlines()
     body = []
     for line in lines[1:]:
+        param = PARAM.match(line)
+        if param and param.group(1).lower() in drop_params:
+            if line.count("=") != 1:
+                raise SimulationError(f"{deck.name}: {param.group(1)} shares its .param line")
+            continue
         match = INCLUDE.match(line)
         if match:
             line = f".include {(deck.parent / match.group(1)).resolve()}"
@@ -86,22 +113,27 @@ def assemble(deck, header, netlist, root):
 
 
 def start(text, folder, name):
-    """Write a deck and start ngspice on it, one thread, its log beside it."""
+    """Write a deck and start ngspice on it, one thread, its output and messages beside it.
+
+    ngspice's messages go to a file of their own, since they are unbuffered and would land in
+    the middle of the printed lines.
+    """
     folder = Path(folder)
     deck = folder / f"{name}.sp"
     deck.write_text(text + "\n.end\n")
-    log = open(folder / f"{name}.log", "w")
-    process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=log,
-                               stderr=subprocess.STDOUT, env=dict(os.environ))
+    with open(folder / f"{name}.log", "w") as log, open(folder / f"{name}.err", "w") as messages:
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=messages,
+                                   env=dict(os.environ))
     process.log = folder / f"{name}.log"
+    process.messages = folder / f"{name}.err"
     return process
 
 
 def finish(process, may_fail=()):
-    """Wait for a run and return its log; any error fails the run."""
+    """Wait for a run and return its printed lines; any error in them or its messages fails the run."""
     code = process.wait()
     log = process.log.read_text(errors="replace")
-    found = errors(log, may_fail)
+    found = errors(log + "\n" + process.messages.read_text(errors="replace"), may_fail)
     if code != 0 or found:
         detail = "; ".join(found[:3]) or f"exit code {code}"
         raise SimulationError(f"{process.log.name}: {detail}")

@@ -3,6 +3,7 @@ clock gate, clock generator and power stage through idle clocks and single grant
 .param vmid_hold=1.42
 .param period=66.667n
 .csparam period={period}
+.csparam vmid_hold={vmid_hold}
 .csparam drive={vdd}
 .csparam logic={vdd18}
 
@@ -14,8 +15,12 @@ vdd18 vdd18 0 {vdd18}
 vclk clk_source 0 pulse(0 {vdd18} 20n 1n 1n {period/2-1n} {period})
 rclk clk_source clk 200
 
-* a grant every fourth clock from the 14th rising edge, the enable set after the edge before
-vgate gate 0 pulse(0 {vdd18} {20n+13*period+5n} 0.2n 0.2n {period-0.4n} {4*period})
+* four grants, every fourth clock from the 14th rising edge, the enable set after the edge before
+vgate gate 0 pwl(0 0
++ {20n+13*period+5n} 0 {20n+13*period+5.2n} {vdd18} {20n+14*period+4.8n} {vdd18} {20n+14*period+5n} 0
++ {20n+17*period+5n} 0 {20n+17*period+5.2n} {vdd18} {20n+18*period+4.8n} {vdd18} {20n+18*period+5n} 0
++ {20n+21*period+5n} 0 {20n+21*period+5.2n} {vdd18} {20n+22*period+4.8n} {vdd18} {20n+22*period+5n} 0
++ {20n+25*period+5n} 0 {20n+25*period+5.2n} {vdd18} {20n+26*period+4.8n} {vdd18} {20n+26*period+5n} 0)
 
 xgate clk gate 0 0 vdd18 vdd18 gclk sky130_fd_sc_hd__dlclkp_1
 xclock vin_drive vdd18 0 gclk g1 g2 g3 g4 clock_gen
@@ -28,15 +33,17 @@ vhold hold 0 {vmid_hold}
 .ic v(vmid)={vmid_hold} v(xstage.ct)={vmid_hold} v(xstage.cb)=0
 
 .control
-save v(g1) v(g2) v(vmid) i(vin_drive) i(vin_stage) i(vdd18) i(vhold)
+save v(vmid) i(vin_drive) i(vin_stage) i(vdd18) i(vhold)
 let edge = 20e-9
-let stop = edge + 30 * $&period
+* vmid settles through 50 ohm and 1.4 nF (70 ns), so the window runs 16 time constants past
+* the last grant to count all of its charge
+let stop = edge + 44 * $&period
 tran 0.1n $&stop
 
 let idle_from = edge + 4 * $&period
 let idle_to = edge + 12 * $&period
 let grants_from = edge + 14 * $&period - 10e-9
-let grants_to = edge + 30 * $&period - 10e-9
+let grants_to = edge + 44 * $&period - 10e-9
 let grants = 4
 
 * idle clocks
@@ -62,20 +69,17 @@ let grant_charge_pc = 1e12 * q_out / grants
 echo "param drive_energy_pj = $&drive_pj"
 echo "param stage_energy_pj = $&stage_pj"
 echo "param logic_energy_pj = $&logic_pj"
-echo "param held_grant_charge_pc = $&grant_charge_pc"
+echo "param grant_charge_pc = $&grant_charge_pc"
+echo "param vmid_hold_v = $&vmid_hold"
 
-* conduction of the third grant, both phase 1 switches past half of vin
+* vmid at the window's end against the idle clocks before the grants
+meas tran vmid_idle avg v(vmid) from=$&idle_from to=$&idle_to
+meas tran vmid_end find v(vmid) at=$&grants_to
+let unsettled_uv = 1e6 * (vmid_end - vmid_idle)
+echo "param unsettled_uv = $&unsettled_uv"
+
+* vmid dip as the phase 1 switches close on the third grant
 let third = edge + 22 * $&period
-let before = third - 5e-9
-let half = $&drive / 2
-meas tran s1_on when v(g1)=$&half fall=1 td=$&before
-meas tran s2_on when v(g2)=$&half rise=1 td=$&before
-meas tran s1_off when v(g1)=$&half rise=1 td=$&before
-meas tran s2_off when v(g2)=$&half fall=1 td=$&before
-let conduction_ns = 1e9 * (min(s1_off, s2_off) - max(s1_on, s2_on))
-echo "param phase1_conduction_ns = $&conduction_ns"
-
-* vmid dip as the phase 1 switches close
 let settled = third - 1e-9
 let dip_to = third + 15e-9
 meas tran vmid_before find v(vmid) at=$&settled

@@ -1,4 +1,4 @@
-ldo bias against load, dropout, rejection and loop gain
+ldo bias against load, dropout, transfer from vmid and loop gain
 
 .param vmid_low=1.40
 .param vmid_high=1.50
@@ -37,9 +37,9 @@ foreach level $&vmid_low $&vmid_high
     meas dc v_out find v(vout) at=$load
     let vmid_ua = -1e6 * i_stage - 1e6 * $load
     let vdd18_ua = -1e6 * i_bias
-    echo "table ldo_vmid_ua $level $load $&vmid_ua"
-    echo "table ldo_vdd18_ua $level $load $&vdd18_ua"
-    echo "table ldo_vout_v $level $load $&v_out"
+    echo "table ldo_vmid $level $load $&vmid_ua"
+    echo "table ldo_vdd18 $level $load $&vdd18_ua"
+    echo "table ldo_vout $level $load $&v_out"
   end
 end
 
@@ -51,19 +51,22 @@ foreach load 1e-3 3e-3
   let vout_drop = 0.99 * vout_reg
   meas dc vmid_drop find v(vmid) when v(vout)=vout_drop
   let dropout_mv = 1000 * (vmid_drop - vout_drop)
-  echo "table dropout_mv $load $&dropout_mv"
+  echo "table dropout $load $&dropout_mv"
 end
 
-* rejection from vmid at 1 mA
+* transfer from vmid to vout at 1 ma, in gain and phase
 alter iload dc = 1m
 alter vstage dc = $&vmid_ac
-ac dec 10 10k 100Meg
-let rejection = db(v(vmid) / v(vout))
+ac dec 20 1k 1G
+let transfer = v(vout) / v(vmid)
+let gain = db(transfer)
+let phase = 180 / pi * cph(transfer)
 let k = 0
 while k < length(frequency)
   let f = real(frequency[k])
-  let r = rejection[k]
-  echo "table rejection_db $&f $&r"
+  let g = gain[k]
+  let p = phase[k]
+  echo "table ldo_transfer $&f $&g $&p"
   let k = k + 1
 end
 

@@ -67,7 +67,7 @@ The project's own rows, from the same run:
 
 The hysteresis figures come from the run logs of the offset row's 60 samples in that run. In the same run the model testbench measured the extracted comparator at 11.6 uW at typical against the plan's 5 uW, and the LDO's bias row read 4.2 uW against 2 uW, which together put the no-load power over the plan's budget while it meets the specification's limit. The attempts on both are recorded in the comparator's and the LDO's documents. The crossings of the specification's ranges are recorded in `doc/crossings.rst` (`make crossings`), and the rows that miss there are listed in `signoff/pending`. The drawn comparator's bounding box is 13,518 um2 in that run, 86.0 x 157.2 um as the comparator's document gives it.
 
-The controller draws 12.0 uW from VDDD at 15 MHz with soft start ended (the flow's power report at tt_025C_1v80, in the same run). This is reported apart from the analog blocks and is not in the efficiency or the no-load power, which count VIN and VDD18. The model's document (`doc/model.rst`) gives its parameters at each corner, and `make model` draws the curves that are too long for CI: efficiency against load from 10 uA to 3 mA, the output ripple spectrum and the LDO's headroom at 3.0 V over the comparator's offset spread.
+The controller draws 12.0 uW from VDDD at 15 MHz with soft start ended (the flow's power report at tt_025C_1v80, in the same run). This is reported apart from the analog blocks and is not in the efficiency or the no-load power, which count VIN and VDD18. The model's document (`doc/model.rst`) gives its parameters at each corner, and `make model` draws the curves that are too long for CI: efficiency against load from 10 uA to 3 mA, the output ripple spectrum, and the LDO's headroom at 3.3 and 3.6 V with the no-load margin at 3.0 V against the comparator's offset.
 
 The whole-circuit testbenches use ngspice's KLU solver, which gave the same figures as the default solver to every printed digit for `load_steps` at fast_hot and `startup` at slow_cold (`signoff sim`, against the clean-clone run of commit 38420df), in about 10% less time.
 
