@@ -42,7 +42,10 @@ holds VMID at V_h and counts the charge Q_h that each grant leaves there:
     k = (Q_h + q_b) / (2 Cs (VIN − 2 V_h))
 
 VMID is followed clock by clock. At rest the stage sits in phase 2, so VMID falls by
-I_VMID / ((Cfly + Cmid) f) each clock (48 mV at 1 mA). The comparator samples VMID at a sampled
+I_VMID / ((Cfly + Cmid + C_LDO) f) each clock (about 48 mV at 1 mA). C_LDO is the capacitance
+that the LDO's input shows at the grant rate. Its admittance, measured at 1 mA, is tens of
+picofarads at a few megahertz and a few picofarads at the burst rates of light load. The model takes C_LDO from the LDO's measured input admittance at its own grant rate and
+repeats the burst until the two agree. The comparator samples VMID at a sampled
 falling edge against its lower trip point, or its upper one while its held decision is a
 request, and the request is granted at the next rising edge. The sample half a clock after a
 grant sees Cmid alone, before phase 2.
@@ -112,7 +115,7 @@ Deck                Parameters
                     by bisection of a DC input, and the noise estimate
 ``ldo.sp``          bias on VMID and VDD18 from 0 to 3 mA at VMID 1.40 and 1.50 V,
                     dropout at 1 and 3 mA, transfer from VMID to VOUT in gain and
-                    phase from 1 kHz to 1 GHz at 1 mA, loop gain
+                    phase and C_LDO from 1 kHz to 1 GHz at 1 mA, loop gain
 ==================  ==============================================================
 
 The grant testbench's window runs 16 time constants of 50 ohm and 1.4 nF past the last grant,
@@ -206,6 +209,11 @@ counts at its held VMID.
 The trip points were read on ramps of 1 mV a clock, which places them only to within 1 mV, while
 the transistors' sample two clocks after a grant lies within about 1 mV of the lower trip point.
 They are now found by bisection of a DC input, as in the offset testbench.
+
+With the stage's capacitors alone on VMID the model's droop was 4 to 9% steeper than the
+transistors', because the LDO's input looks capacitive at the grant rate. Near a trip point
+this moved the grant pattern, and the grant rate missed by about 5% at slow_cold. The LDO deck
+now prints its input capacitance against frequency, and the model adds it at its grant rate.
 
 ngspice writes its messages unbuffered, so they landed inside the printed table lines and the
 LDO's transfer could not be read. The messages now go to a file of their own, which is searched

@@ -110,6 +110,7 @@ class Ldo:
         self.vdd18 = self.grid(tables["ldo_vdd18"])
         self.dropouts = sorted([(0.0, 0.0)] + [(load, 1e-3 * mv) for load, mv in tables["dropout"]])
         self.transfer = Transfer(tables["ldo_transfer"])
+        self.inputs = sorted((math.log10(frequency), 1e-12 * pf) for frequency, pf in tables["ldo_input"])
 
     @staticmethod
     def grid(rows):
@@ -133,10 +134,16 @@ class Ldo:
     def dropout(self, load):
         return interpolate(self.dropouts, load)
 
+    def input_capacitance(self, frequency):
+        """What the ldo adds to VMID's capacitance at a frequency, held at the ends of its table."""
+        x = min(max(math.log10(frequency), self.inputs[0][0]), self.inputs[-1][0])
+        return interpolate(self.inputs, x)
+
 
 @dataclass
 class Cycle:
     rate: float
+    added: float
     sampled: float
     counted: float
     asking: float
@@ -172,17 +179,18 @@ class Sampler:
             self.step, self.denials = 2 * self.step, 0
 
 
-def burst(values, vin, current, offset=0.0, light=True, settle=4, grants=12, limit=400000):
+def burst(values, vin, current, offset=0.0, light=True, settle=4, grants=12, limit=400000, added=0.0):
     """VMID clock by clock under the comparator and the controller, from the lower trip point.
 
     A request decided at a sampled falling edge is granted at the next rising edge. Phase 1
     charges cmid alone, so the sample half a clock later sees cmid before cfly shares its charge
     in phase 2. The window runs from a grant to the grant that starts the next whole burst, so
-    it holds whole burst periods.
+    it holds whole burst periods. added is capacitance on VMID beside cmid, such as the ldo's.
     """
     values = dict(values, vin=vin)
     cfly, cmid = values["cfly"], values["cmid"]
-    total = cfly + cmid
+    rail = cmid + added
+    total = cfly + rail
     period = 1 / CLOCK
     bottom = values["vmid_dip"] * cmid
     share = phase1_share(values)
@@ -202,7 +210,7 @@ def burst(values, vin, current, offset=0.0, light=True, settle=4, grants=12, lim
         rest = vmid
         if asked:
             charge = phase1_charge(vin, rest, cfly, cmid, share)
-            sample = rest + (charge - bottom - current * period / 2) / cmid
+            sample = rest + (charge - bottom - current * period / 2) / rail
             vmid = rest + (2 * charge - bottom - current * period) / total
         else:
             sample = rest - current * period / 2 / total
@@ -229,8 +237,8 @@ def burst(values, vin, current, offset=0.0, light=True, settle=4, grants=12, lim
     rests, granted_list, samples = rests[window], granted_list[window], samples[window]
     sampled_count = sum(sampled_list[window])
     clocks = last - first
-    dips = [rest - values["vmid_dip"] for rest, granted in zip(rests, granted_list) if granted]
-    return Cycle(rate=grants / clocks * CLOCK,
+    dips = [rest - values["vmid_dip"] * cmid / rail for rest, granted in zip(rests, granted_list) if granted]
+    return Cycle(rate=grants / clocks * CLOCK, added=added,
                  sampled=sampled_count / clocks,
                  counted=sum(counted_list[window]) / clocks,
                  asking=sum(asks[window]) / sampled_count,
@@ -263,10 +271,12 @@ def comparator_power(values, cycle):
 def operate(values, ldo, load, vin, vdd18, offset=0.0, light=True):
     """The chain at one load: the ideal 2:1 draw, switching per grant and the bias of each block."""
     vmid = values["trip_low"] + offset
-    for _ in range(4):
+    added = 0.0
+    for _ in range(5):
         current = load + ldo.vmid_bias(load, vmid) + values["divider"]
-        cycle = burst(values, vin, current, offset=offset, light=light)
+        cycle = burst(values, vin, current, offset=offset, light=light, added=added)
         vmid = cycle.mean
+        added = ldo.input_capacitance(cycle.rate)
 
     headroom = cycle.trough - ldo.dropout(load)
     vout = min(VOUT, headroom)
@@ -322,7 +332,8 @@ def waveform(values, vin, current, cycle, points=64, clocks=None):
     """
     values = dict(values, vin=vin)
     cfly, cmid = values["cfly"], values["cmid"]
-    total = cfly + cmid
+    rail = cmid + cycle.added
+    total = cfly + rail
     period = 1 / CLOCK
     share = phase1_share(values)
     tau1 = values["r_phase1"] * series(cfly, cmid)
@@ -334,14 +345,14 @@ def waveform(values, vin, current, cycle, points=64, clocks=None):
     for rest, granted in zip(cycle.rests[:clocks], cycle.grants[:clocks]):
         charge = phase1_charge(vin, rest, cfly, cmid, share) if granted else 0.0
         shared = rest + (2 * charge - bottom) / total
-        half = rest - values["vmid_dip"] + (charge - current * period / 2) / cmid
+        dip = values["vmid_dip"] * cmid / rail
+        half = rest - dip + (charge - current * period / 2) / rail
         for k in range(points):
             time = k * period / points
             if not granted:
                 samples.append(rest - current * time / total)
             elif time < period / 2:
-                samples.append(rest - values["vmid_dip"]
-                               + (charge * (1 - math.exp(-time / tau1)) / reached - current * time) / cmid)
+                samples.append(rest - dip + (charge * (1 - math.exp(-time / tau1)) / reached - current * time) / rail)
             else:
                 settled = shared - current * time / total
                 start = shared - current * period / 2 / total

@@ -36,6 +36,7 @@ TABLES = {
     "ldo_vdd18": ("V", "A", "uA"),
     "dropout": ("A", "mV"),
     "ldo_transfer": ("Hz", "dB", "deg"),
+    "ldo_input": ("Hz", "pF"),
 }
 
 

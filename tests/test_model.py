@@ -26,7 +26,7 @@ def flat_ldo(vmid_ua=0.0, vdd18_ua=0.0, dropout_mv=50.0, transfer=((1e3, -60.0, 
     rows = [[level, load, value] for level in (1.4, 1.5) for load in (0.0, 3e-3) for value in [vmid_ua]]
     bias = [[level, load, vdd18_ua] for level in (1.4, 1.5) for load in (0.0, 3e-3)]
     return chain.Ldo({"ldo_vmid": rows, "ldo_vdd18": bias, "dropout": [[1e-3, dropout_mv]],
-                      "ldo_transfer": [list(row) for row in transfer]})
+                      "ldo_transfer": [list(row) for row in transfer], "ldo_input": [[1e3, 0.0], [1e9, 0.0]]})
 
 
 # equations
@@ -97,10 +97,13 @@ def test_ldo_bias_levels_in_either_order():
     rows = [[1.4, 0.0, 2.0], [1.4, 1e-3, 52.0], [1.5, 0.0, 2.0], [1.5, 1e-3, 48.0]]
     transfer = [[1e3, -60.0, 0.0], [1e6, -30.0, -90.0]]
     for given in (rows, rows[::-1]):
-        ldo = chain.Ldo({"ldo_vmid": given, "ldo_vdd18": given, "dropout": [[1e-3, 50.0]], "ldo_transfer": transfer})
+        ldo = chain.Ldo({"ldo_vmid": given, "ldo_vdd18": given, "dropout": [[1e-3, 50.0]], "ldo_transfer": transfer,
+                         "ldo_input": [[1e6, 40.0], [1e3, 1.0]]})
         assert ldo.vmid_bias(1e-3, 1.45) == pytest.approx(50e-6)
         assert ldo.vmid_bias(0.5e-3, 1.4) == pytest.approx(27e-6)
         assert ldo.dropout(0.5e-3) == pytest.approx(25e-3)
+        assert ldo.input_capacitance(10 ** 4.5) == pytest.approx(20.5e-12)
+        assert ldo.input_capacitance(1e8) == pytest.approx(40e-12)
 
 
 # burst
@@ -134,6 +137,24 @@ def test_trough_is_the_lowest_of_dips_and_samples():
 def test_offset_moves_the_trough_with_it():
     values = ideal()
     assert chain.burst(values, 3.3, 1e-3, offset=0.02).mean > chain.burst(values, 3.3, 1e-3, offset=-0.02).mean
+
+
+def test_added_capacitance_slows_the_droop_and_shrinks_the_step():
+    values = ideal()
+    alone = chain.burst(values, 3.3, 1e-3, light=False)
+    loaded = chain.burst(values, 3.3, 1e-3, light=False, added=100e-12)
+    droop = [a - b for a, b, granted in zip(alone.rests, alone.rests[1:], alone.grants) if not granted]
+    assert droop[0] == pytest.approx(1e-3 / chain.CLOCK / 1.4e-9)
+    droop = [a - b for a, b, granted in zip(loaded.rests, loaded.rests[1:], loaded.grants) if not granted]
+    assert droop[0] == pytest.approx(1e-3 / chain.CLOCK / 1.5e-9)
+
+
+def test_operation_takes_the_ldo_capacitance_at_its_grant_rate():
+    ldo = flat_ldo()
+    ldo.inputs = [(3.0, 0.0), (9.0, 60e-12)]
+    operation = chain.operate(ideal(), ldo, 1e-3, 3.3, 1.8)
+    assert operation.cycle.added == pytest.approx(ldo.input_capacitance(operation.rate), rel=0.2)
+    assert operation.cycle.added > 30e-12
 
 
 def test_window_holds_whole_burst_periods():
@@ -173,7 +194,7 @@ def test_light_load_samples_fewer_clocks_and_grants_only_on_sampled_ones():
 
 def test_comparator_power_weights_decisions_by_the_sampled_share():
     values = ideal(comparator_quiet=1e-12, comparator_asking=2e-12, comparator_held=0.1e-12)
-    cycle = chain.Cycle(rate=0, sampled=0.25, counted=0.25, asking=0.5, mean=0, trough=0, peak=0,
+    cycle = chain.Cycle(rate=0, added=0, sampled=0.25, counted=0.25, asking=0.5, mean=0, trough=0, peak=0,
                         rests=[], grants=[], samples=[])
     expected = chain.CLOCK * (0.25 * 1.5e-12 + 0.75 * 0.1e-12)
     assert chain.comparator_power(values, cycle) == pytest.approx(expected)
@@ -251,6 +272,7 @@ def test_garbled_parameter_file_fails(tmp_path):
     lambda document: document["parameters"]["cfly"].update(value=float("nan")),
     lambda document: document["tables"]["dropout"].update(rows=[]),
     lambda document: document["tables"]["ldo_transfer"]["rows"].append([1e6, -30.0]),
+    lambda document: document["tables"].pop("ldo_input"),
 ])
 def test_damaged_parameter_fails(tmp_path, change):
     document = json.loads((CASES / "parameters_typical.json").read_text())
@@ -398,7 +420,7 @@ def test_liberty_energies():
 def test_controller_power_from_liberty():
     text = (CASES / "cells.lib").read_text()
     each = controller.energies(text)
-    cycle = chain.Cycle(rate=0, sampled=0.2, counted=0.1, asking=0, mean=0, trough=0, peak=0,
+    cycle = chain.Cycle(rate=0, added=0, sampled=0.2, counted=0.1, asking=0, mean=0, trough=0, peak=0,
                         rests=[], grants=[], samples=[])
     counted = 0.1 * chain.CLOCK
     expected = (chain.CLOCK * (3 * each["flop"] + 2 * each["gate"]) + counted * (5 * each["flop"] + each["pulse"]))
@@ -439,7 +461,7 @@ def test_ripple_weighs_each_harmonic_at_its_own_frequency():
 
 
 def test_repeat_finds_the_shortest_whole_period():
-    cycle = chain.Cycle(rate=0, sampled=1, counted=1, asking=0, mean=0, trough=0, peak=0,
+    cycle = chain.Cycle(rate=0, added=0, sampled=1, counted=1, asking=0, mean=0, trough=0, peak=0,
                         rests=[1.40, 1.52, 1.47, 1.42, 1.45, 1.51] * 2, grants=[True, False, False, True, False, False] * 2,
                         samples=[])
     assert chain.repeat(cycle) == 6

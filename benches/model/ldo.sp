@@ -54,19 +54,22 @@ foreach load 1e-3 3e-3
   echo "table dropout $load $&dropout_mv"
 end
 
-* transfer from vmid to vout at 1 ma, in gain and phase
+* transfer from vmid to vout at 1 ma, in gain and phase, and the capacitance that vmid sees
 alter iload dc = 1m
 alter vstage dc = $&vmid_ac
 ac dec 20 1k 1G
 let transfer = v(vout) / v(vmid)
 let gain = db(transfer)
 let phase = 180 / pi * cph(transfer)
+let input_pf = 1e12 * imag(-i(vstage) / v(vmid)) / (2 * pi * frequency)
 let k = 0
 while k < length(frequency)
   let f = real(frequency[k])
   let g = gain[k]
   let p = phase[k]
+  let c = real(input_pf[k])
   echo "table ldo_transfer $&f $&g $&p"
+  echo "table ldo_input $&f $&c"
   let k = k + 1
 end
 
