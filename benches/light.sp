@@ -8,16 +8,21 @@ kolra efficiency at light load
 ven en_source 0 pwl(0 0 50n 0 51n {vdd18})
 vload load_ma 0 {1000 * iload}
 
-* at 10 ua vmid starts high enough that the controller reaches its slowest rate before the
-* first request, so the window's two grants come at the same rate. at 100 ua a burst is a
-* few clocks long and the window starts at the third grant, once the pattern repeats
+* the window runs from a fall of vmid through a level 30% of a grant's step over the trip point
+* to a later one, between grants, so the energy stored in vmid cancels exactly whatever the
+* rate at which each grant was asked. at 10 ua it holds one burst period after the first grant,
+* at 100 ua four, after the pattern has settled. a grant carries more charge at a higher vin,
+* and the run is stretched with it
 .param light = {iload < 30u}
-.param vmid_start = {light ? 1.53 : 1.47}
-.param first_grant = {light ? 1 : 3}
-.param grants = {light ? 1 : 2}
-.param stop_time = {light ? 34u : 14u}
-.csparam first_grant = {first_grant}
-.csparam grants = {grants}
+.param level = {1.4634 + 0.3 * 0.41 * (vdd - 2.92)}
+.param vmid_start = {light ? level - 0.01 : 1.47}
+.param first_crossing = {light ? 1 : 2}
+.param periods = {light ? 1 : 4}
+.param stretch = {max(1, (vdd - 2.92) / 0.38)}
+.param stop_time = {light ? 12u + 32u * stretch : 4u + 14u * stretch}
+.csparam level = {level}
+.csparam first_crossing = {first_crossing}
+.csparam periods = {periods}
 .csparam stop_time = {stop_time}
 
 * regulation at 10 ua
@@ -29,15 +34,15 @@ vload load_ma 0 {1000 * iload}
 .ic v(xdut.xldo.ea)={ea_start} v(xdut.xldo.z)={z_start}
 
 .control
-save vout vin vdd18 vddd xdut.gclk xdut.cclk i(vin) i(vdd18) i(vddd) i(vsense)
+save vout vin vdd18 vddd xdut.vmid xdut.cclk i(vin) i(vdd18) i(vddd) i(vsense)
 tran 1n $&stop_time
 
-* from a grant to a later grant, so the energy stored in vmid and vout cancels
-let last_grant = first_grant + grants
-meas tran start when v(xdut.gclk)=0.9 rise=$&first_grant
-meas tran stop when v(xdut.gclk)=0.9 rise=$&last_grant
+* whole burst periods
+let last_crossing = first_crossing + periods
+meas tran start when v(xdut.vmid)=$&level fall=$&first_crossing
+meas tran stop when v(xdut.vmid)=$&level fall=$&last_crossing
 let span = stop - start
-let period = 1e6 * span / grants
+let period = 1e6 * span / periods
 echo "grant_period_us = $&period"
 
 let pin = -v(vin) * i(vin) - v(vdd18) * i(vdd18)

@@ -8,12 +8,13 @@ kolra load steps
 ven en_source 0 pwl(0 0 50n 0 51n {vdd18})
 vload load_ma 0 pwl(0 0.01 3u 0.01 8u 1 14u 1 19u 0.01 24u 0.01)
 
-* regulation at 10 ua
+* regulation at 10 ua. vmid starts 30 mv over its trip point, so that the first grant of soft
+* start comes after the settle window, where its step at 3.6 v would still be fading
 * the ldo's amplifier output and lag node float while ldo_en is low, so they start from their
 * operating points at each corner, with the process told by the kit's oxide thickness
 .param ea_start = {sw_tox_lv_corner > 4.2e-9 ? 0.891 : (sw_tox_lv_corner < 4.1e-9 ? 0.587 : 0.740)}
 .param z_start = {vdd18 - (sw_tox_lv_corner > 4.2e-9 ? 1.093 : (sw_tox_lv_corner < 4.1e-9 ? 0.871 : 0.969)) - 0.035 * (vdd18 - 1.8)}
-.ic v(xdut.vmid)=1.47 v(vout)=1.2 v(xdut.xstage.ct)=1.47 v(xdut.xstage.cb)=0
+.ic v(xdut.vmid)=1.49 v(vout)=1.2 v(xdut.xstage.ct)=1.49 v(xdut.xstage.cb)=0
 .ic v(xdut.xldo.ea)={ea_start} v(xdut.xldo.z)={z_start}
 
 .control

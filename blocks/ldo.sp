@@ -2,11 +2,11 @@
 
 * pass device and its copies
 xpass VOUT pg VMID VMID sky130_fd_pr__pfet_01v8_lvt w=660 l=0.75 nf=22 ad=99 as=99 pd=686.8 ps=686.8 $ 1 ma in 60 mv of dropout, small gate for the light-load pole and slew
-xdiode pg pg VMID VMID sky130_fd_pr__pfet_01v8_lvt w=20 l=0.75 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ one pass finger, n = 33
+xdiode pg pg VMID VMID sky130_fd_pr__pfet_01v8_lvt w=10 l=0.75 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half a pass finger, n = 66, halves the gate drive current
 xcopy nb pg VMID VMID sky130_fd_pr__pfet_01v8_lvt w=4 l=0.75 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1/165 of the load
 
 * transconductor and dropout clamp
-xgm pg ea ts VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=1 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 50 ua below 1.2 v gate at ss, thick oxide lifts ea, wide for gain at 1 ma
+xgm pg ea ts VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 nf=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ thick oxide lifts ea, half width keeps the loop gain with n = 66
 xgmen ts EN tc VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ switch, wide for the clamp current
 xclamp tc nref VSS VSS sky130_fd_pr__nfet_01v8 w=720 l=1 nf=24 ad=108 as=108 pd=750 ps=750 $ 720 x nref, about 3 x the diode current at 1 ma, 2 x at ss
 
@@ -29,7 +29,7 @@ xaop ao enb ea VDD18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 xcz ea z sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.46 pf, zero follows the load current
 cbz z VSS 16f $ estimated metal-3 bottom plate of xcz
 xz z z VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/gm sets the gain of about 3 above the zero
-xz0 zk nref VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3.7 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 40 na, lag sink scaled with xcz
+xz0 z nref VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3.7 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 40 na, lag sink scaled with xcz, kept while en is low
 xz1 zk nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/6 of the copy current, margin at 300 ua
 
 * bias
@@ -66,8 +66,8 @@ xenb_n enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.14
 xenb_p enb EN VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * slow reset of the lag capacitor
-* while en is low ea sinks 35 na and z loses its sinks, so after a long disable the capacitor
-* holds ea low and z high, and the next enable is slewed through it instead of overdriving the
+* while en is low ea sinks 35 na and z keeps only its fixed sink, so after a long disable the
+* capacitor holds ea low, and the next enable is slewed through it instead of overdriving the
 * pass device
 xzsen z EN zk VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch only
 xeaoff ea enb eak VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch only

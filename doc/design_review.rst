@@ -140,7 +140,7 @@ The first circuit was run whole from a clean clone, meeting every binding row on
 Review of the LDO's disabled state
 ----------------------------------
 
-Defining the disabled output (V8) and keeping the loop's state through a short disable (V4) changed the LDO's architecture. The change was written down as a plan and reviewed by reading alone, with only the specification, the plan and the change, before it was built into the block. The review's cases (E1 to E5) and what was done with each are below.
+Defining the disabled output (V8) and keeping the loop's state through a short disable (V4) changed the LDO's architecture. The change was written down and reviewed by reading alone, with only the specification, the architecture and the change, before it was built into the block. The review's cases (E1 to E5) and what was done with each are below.
 
 .. list-table::
    :header-rows: 1
@@ -172,7 +172,7 @@ Defining the disabled output (V8) and keeping the loop's state through a short d
      - The hold is an operating point of the LDO alone with EN low, no load and VMID near 1.8 V. At 55 kohm the pull-down gave 66 mV at fast_hot, so it was made about 20 kohm.
      - row ``ldo_disabled_hold``
    * - E5
-     - The larger fixed tail and the smaller gate pull-up raise the no-load power towards the 20 uW budget, and the tail alone exceeds the plan's 2 uW share for the LDO's bias.
+     - The larger fixed tail and the smaller gate pull-up raise the no-load power towards the 20 uW budget, and the tail alone exceeds the 2 uW share for the LDO's bias.
      - minor
      - The no-load power has its own row against the budget. With the drawn comparator it reads 26.6 uW at typical, so that row and the LDO's share are both missed and listed as open.
      - rows ``quiescent_budget`` and ``ldo_bias``
@@ -195,22 +195,22 @@ The circuit that completed the specification was run whole from a clean clone an
      - The model agreed at 1 mA through two errors in one direction. Its grant rate read 4.25 MHz against 3.76 MHz on transistors, and its energy per grant was about 4.65 pJ high, because the grant deck's window ended 257 ns after the last grant and left 11.3 pC on Cmid and Cfly uncounted.
      - serious
      - The grant deck's window ends where VMID has settled, and the model's energy per grant and grant rate are held against the transistors.
-     - MODEL_W1
+     - rows ``model_grant_energy_agreement`` (within 1 pJ of ``clock_gen`` at every corner), ``model_grant_rate`` (within 5% at 1 mA) and ``model_agreement``; the model bench stops if VMID has not settled in the grant deck's window
    * - W2
      - The planted S1 width fault moved the model the wrong way and was caught only by a schematic row. Its patch kept the old junction areas and dropped the sizing comment.
      - serious
      - The fault is a slip of the finger width with consistent junction areas, caught by a row on a model figure.
-     - MODEL_W2
+     - fault ``power_stage_s1_width`` on row ``model_grant_energy`` (the model's energy per grant against 35 pJ, ``model_grant``)
    * - W3
      - The model's ripple bound summed harmonic magnitudes of an unwindowed, non-periodic record, and read 12.7 to 30.0 mV for 16 to 1200 clocks against 5.5 mV on transistors.
      - moderate
      - The spectrum comes from a whole number of burst periods of the model's VMID through the LDO's measured rejection, beside the transistors' ripple.
-     - MODEL_W3
+     - ``make model`` (the ripple plot, outside CI), with the transistors' ripple from the same model run beside it
    * - W4
      - The headroom plot was flat by construction at 3.0 V, where every clock is granted.
      - moderate
      - The plot is drawn at 3.3 and 3.6 V out to the offset limit referred to VMID, and at 3.0 V gives the no-load margin between the upper trip point plus offset and VIN/2.
-     - MODEL_W4
+     - ``make model`` (the headroom plot, outside CI)
    * - W5
      - The extracted comparator has a systematic offset of about -2 mV, because its clock inverter sits off the axis and couples unequally to op and on.
      - moderate

@@ -4,11 +4,10 @@ LDO
 The LDO takes the intermediate rail (VMID, about 1.35 to 1.7 V) down to 1.2 V for loads
 of 10 uA to 1 mA. Its pass gate is driven with a current, as described in the Kolra
 architecture (Blocks). An NMOS transconductor (``xgm``) pulls its current through a
-diode-connected copy of the pass device (``xdiode``, 1 to 33), so the gate sits one
+diode-connected copy of the pass device (``xdiode``, half a finger, 1 to 66), so the gate sits one
 gate-source voltage below VMID and follows it. The error amplifier is a five-transistor
 stage with a thick-oxide NMOS input pair and an LVT PMOS mirror, supplied from VDD18.
-VOUT drives ``xin2``, whose rise lowers the transconductor's gate (Design review of the
-Kolra plan, R6).
+VOUT drives ``xin2``, whose rise lowers the transconductor's gate (design review, R6).
 
 The output pole (1 nF ``xcout``) is dominant. The amplifier's output (``ea``) carries a
 lag network: ``xcz`` (1.46 pF) couples ``ea`` to the diode ``xz``, so the amplifier has its
@@ -106,12 +105,13 @@ With EN low:
 * ``xoutoff`` pulls VOUT to VSS through about 20 kohm;
 * ``xaon`` and ``xaop`` disconnect the amplifier output (``ao``) from ``ea``, and the
   amplifier and reference keep running on the reference's part of the tail;
-* ``xzsen`` removes the lag node's sinks and ``xeasink`` pulls 35 nA from ``ea``.
+* ``xzsen`` removes the copy-current part of the lag node's sink, while the fixed 40 nA
+  (``xz0``) stays, and ``xeasink`` pulls 35 nA from ``ea``.
 
 ``ea`` and the lag capacitor are therefore left floating with their operating charge.
 A short disable (the 150 ns that the controller's synchroniser holds LDO_EN low at the
 start of every whole-circuit bench) leaves the loop at its operating point. Over a long
-disable the slow reset moves the lag capacitor to ``ea`` low and ``z`` high, so the next
+disable the slow reset moves the lag capacitor to ``ea`` low with ``z`` held by its diode, so the next
 enable is slewed through the capacitor and the output rises without overdriving the pass
 device. The disabled output is held under 50 mV against the pass device's leakage with
 VMID at 1.8 V.
@@ -146,6 +146,17 @@ runs for 160 us to hold one whole period after the first grant.
 Design failures
 ---------------
 
+Gate drive current at light load
+  With a 1 to 33 diode the gate drive took 3% of the load from VMID, about 2.5 points of
+  efficiency at 100 uA and 1 mA. The diode is half a finger (1 to 66) and the
+  transconductor half as wide, so the loop gain is unchanged. The gate pole halves, and the
+  lowest phase margin over the load range moved to about 50 degrees at 300 uA.
+
+Lag node lifted during the enable's start
+  With every sink of ``z`` switched out while EN was low, ``xz`` lifted ``z`` and ``ea`` about
+  30 mV in the 150 ns of the controller's start, and VOUT drifted 1.01 mV across the load
+  steps' settle window at fast_hot. The fixed 40 nA sink (``xz0``) now stays on ``z``.
+
 Amplifier output following VMID
   With the amplifier's mirror and lag diode on VMID, its output followed VMID into the
   transconductor and the rejection at 10 kHz missed its row. The amplifier is supplied
@@ -158,7 +169,8 @@ Too little loop gain at 10 kHz
 
 Amplifier mirror out of saturation at slow_cold
   At slow_cold and 1 mA the transconductor needs about 1.2 V on its gate. The mirror
-  uses LVT devices at W/L 8/4 and the transconductor is 24 um wide.
+  uses LVT devices at W/L 8/4, and the transconductor's width (12 um with the 1 to 66
+  diode) keeps its current density at the diode's current.
 
 Tail current source in its linear region
   A narrow thick-oxide input pair (1/4) left too little voltage on the tail source. The

@@ -2,16 +2,19 @@
 
 Kolra is a 3.3 V to 1.2 V on-chip supply for the always-on domain of a SKY130 microcontroller. A 2:1 series-parallel switched-capacitor stage makes an intermediate rail (VMID) of about 1.46 V from VIN, a clocked comparator and a burst controller hold VMID there by granting single switching cycles, and an LDO takes VMID down to 1.2 V and removes the switching ripple. The stage switches only when VMID needs charge, so the losses follow the load. The ideal efficiency of the chain is 1.2 V over VIN/2, 72.7% at 3.3 V, against 36% for an LDO alone.
 
+An always-on domain spends most of its life near 10 uA, so the comparator is sampled at a rate that follows the load. A second clock gate passes its clock on every cycle at full rate, and on every second, fourth and eighth cycle after runs of eight sampled denials. The first sampled request returns it to full rate, and the stage is granted only on sampled cycles. The controller's soft-start registers are clock-gated once soft start has ended.
+
 Every analog block is a hand-written SPICE subcircuit on the sky130A PDK. The burst controller is SystemVerilog, synthesised to sky130_fd_sc_hd cells by the kit's stock OpenROAD flow, and its synthesised netlist runs on the kit's cell models inside the whole-circuit testbenches through ngspice's d_cosim and Icarus Verilog. A Python model of the chain takes its parameters from block simulations and is compared with the transistors on efficiency. The datasheet is `doc/datasheet.rst`.
 
 ```
- CLK ─┬──────────────────────────► comparator ◄── VFB ◄── divider ◄── VMID
-      │   (evaluates on the falling edge)  │ REQ                      ▲
-      ▼                                    ▼                          │
- EN ─► burst_ctrl (SystemVerilog) ── GATE_EN ─► dlclkp ─ GCLK ─► clock_gen ─ G1..G4 ─► power_stage ◄── VIN
-            │                                                                             │
-            └─ LDO_EN, READY                                                            VMID
- VREF ──────────────────────► ldo ◄── VMID ───────────────────────────────────────────────┘
+ CLK ──┬──────────────────────────► dlclkp ─ CCLK ─► comparator ◄── VFB ◄── divider ◄─┐
+       │                              ▲ SAMPLE       (falling edge)  │ REQ             │
+       ├──► burst_ctrl (SystemVerilog) ┘◄─────────────────────────────┘                │
+ EN ───────►    │ GATE_EN    └─ LDO_EN, READY                                          │
+       │        ▼                                                                      │
+       └──► dlclkp ─ GCLK ─► clock_gen ─ G1..G4 ─► power_stage ◄── VIN                 │
+                                                        └────────────────────────── VMID
+ VREF ──────────────────────► ldo ◄── VMID
                                └──► VOUT (1 nF)
 ```
 
