@@ -126,19 +126,26 @@ def list_table(headings, lines):
     return "\n".join(text)
 
 
-def rows_table(rows):
+def rows_table(rows, basis=None):
+    """Rows with their limit and worst figure, and with their basis where one is given."""
     lines = []
     for row in rows:
         entry = row["entry"]
-        lines.append([
+        line = [
             row["description"][0].upper() + row["description"][1:],
             limit_text(row, entry),
             with_unit(entry["Worst"], row),
             entry["Where"],
             row["shown"],
             status(entry),
-        ])
-    return list_table(["Row", "Limit", "Worst", "Where", "Shown by", "Status"], lines)
+        ]
+        if basis is not None:
+            if row["name"] not in basis:
+                raise ValueError(f"row {row['name']} has no basis")
+            line.append(basis[row["name"]])
+        lines.append(line)
+    headings = ["Row", "Limit", "Worst", "Where", "Shown by", "Status"]
+    return list_table(headings + ["Basis"] * (basis is not None), lines)
 
 
 def bases(path):
@@ -147,24 +154,6 @@ def bases(path):
     if "basis" not in data:
         raise ValueError(f"{path}: no [basis] table")
     return data["basis"]
-
-
-def budget_table(rows, basis):
-    lines = []
-    for row in rows:
-        if row["name"] not in basis:
-            raise ValueError(f"row {row['name']} has no basis")
-        entry = row["entry"]
-        lines.append([
-            row["description"][0].upper() + row["description"][1:],
-            limit_text(row, entry),
-            with_unit(entry["Worst"], row),
-            entry["Where"],
-            row["shown"],
-            status(entry),
-            basis[row["name"]],
-        ])
-    return list_table(["Row", "Limit", "Worst", "Where", "Shown by", "Status", "Basis"], lines)
 
 
 def deck_log(spec, bench, folder):
@@ -301,7 +290,7 @@ def main(argv):
         "label": arguments.label,
         "binding": rows_table([row for row in kolra if row["locked"] and not row.get("stretch")]),
         "stretch": rows_table([row for row in kolra if row.get("stretch")]),
-        "budgets": budget_table([row for row in kolra if not row["locked"]], bases(arguments.bases)),
+        "budgets": rows_table([row for row in kolra if not row["locked"]], bases(arguments.bases)),
         "comparator": rows_table([row for row in comparator if row["figure"] != "comparator.area_um2"]),
         "comparator_area": f"{float(area['entry']['Worst']):,.0f}",
         "mim": mim_table(sorted(Path("blocks").glob("*.sp"))),

@@ -1,10 +1,5 @@
 # one corner a session, on the routed block and the flow's extraction
-set results $::env(KOLRA_RESULTS)
-read_db $results/6_final.odb
-read_liberty $::env(KOLRA_LIB)
-set ::clock_tree_built 1
-read_sdc $::env(KOLRA_SDC)
-read_spef $results/6_final.spef
+source [file join [file dirname [info script]] session.tcl]
 
 puts "corner $::env(KOLRA_CORNER)"
 report_worst_slack -max -digits 4

@@ -144,14 +144,14 @@ def test_bench_with_two_runs_fails():
 
 def test_budget_table_gives_the_basis():
     rows = render.judged([RIPPLE], render.read_table(CASES / "table.md"))
-    text = render.budget_table(rows, render.bases(CASES / "budgets.toml"))
+    text = render.rows_table(rows, render.bases(CASES / "budgets.toml"))
     assert "the LDO's rejection of VMID's steps" in text
 
 
 def test_budget_row_without_basis_fails():
     rows = render.judged([EFFICIENCY], render.read_table(CASES / "table.md"))
     with pytest.raises(ValueError):
-        render.budget_table(rows, render.bases(CASES / "budgets.toml"))
+        render.rows_table(rows, render.bases(CASES / "budgets.toml"))
 
 
 def test_bases_outside_their_table_fail():
