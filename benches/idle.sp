@@ -12,7 +12,7 @@ vvss vss 0 0
 ven en_source 0 pwl(0 0 50n 0 51n {vdd18})
 vload load_ma 0 0
 
-* vmid starts about 3 mv over the lower trip point, so the first grant comes after soft start
+* vmid starts just over the lower trip point, so the first grant comes right after soft start
 * and after the ldo has recovered from the en-low start (its output pull-down takes about 9 mv
 * in 150 ns). the ldo's amplifier output and lag node float while ldo_en is low, so they and
 * vout start from their no-load operating points at each corner, with the process told by

@@ -224,8 +224,8 @@ The circuit that completed the specification was run whole from a clean clone an
    * - W7
      - The documents contradicted the netlists and runs they cited, read as notebooks of attempts, gave results in three places and cited budgets to a document outside the project.
      - serious
-     - Partly repaired. The divider's and controller's documents describe the design and copy no result, and budgets are the design's own, given once in the datasheet. The other block documents are still to be rewritten.
-     - not covered yet for the power stage, clock generator, comparator and LDO documents; listed in ``signoff/pending``
+     - Partly repaired. The divider's, controller's and LDO's documents describe the design and copy no result, and budgets are the design's own, given once with their basis in the datasheet. The other block documents are still to be rewritten.
+     - not covered yet for the power stage, clock generator and comparator documents; listed in ``signoff/pending``
    * - W8
      - The datasheet placed the controller's slack at the typical corner (it was ff_n40C_1v95), credited routing violations to OpenSTA, and gave the margin of the 10 ns bound on EN as the setup slack.
      - moderate

@@ -20,57 +20,72 @@ Every analog block is a hand-written SPICE subcircuit on the sky130A PDK. The bu
 
 ## Results
 
-Figures are the worst over the three locked corners (typical; slow and cold at 3.0 V and 1.62 V; fast and hot at 3.6 V and 1.98 V) from the run `signoff run signoff/kolra.toml` in `make test` of commit 68a5906, from a clean clone (`.ci/run`, 765 s of wall time on 8 cores). The comparator is drawn, and every bench simulates its extracted netlist (capacitance only). The other blocks are schematics with junction areas and estimated wire loads. `signoff run signoff/comparator.toml` in the same run passes DRC, LVS and the offset row on the drawn comparator alone (SIGNOFF PASS).
+Figures are the worst over the three locked corners (typical; slow and cold at 3.0 V and 1.62 V; fast and hot at 3.6 V and 1.98 V) from the run `signoff run signoff/kolra.toml` in `make test` of commit b7f18a0, from a clean clone (`.ci/run`, 1276 s of wall time on 8 cores). The comparator is drawn, and every bench simulates its extracted netlist (capacitance only). The other blocks are schematics with junction areas and estimated wire loads. `signoff run signoff/comparator.toml` in the same run passes DRC, LVS and the offset row on the drawn comparator alone (SIGNOFF PASS). The datasheet (`doc/datasheet.rst`) gives every row with its basis.
 
 | Row | Limit | Figure | Where | From |
 |---|---|---|---|---|
-| output within 1.2 V, static and through 10 uA to 1 mA steps | at most 50 mV | 27.7 mV | fast_hot | transistors |
-| the same, typical corner | at most 50 mV | 19.6 mV | typical | transistors |
-| output ripple at 1 mA | at most 25 mV | 6.0 mV | fast_hot | transistors |
-| efficiency at 1 mA and 3.3 V | at least 48% | 62.5% | slow_cold at 3.3 V | transistors |
-| efficiency at 1 mA and 3.3 V, stretch | at least 58% | 63.5% | typical | transistors |
-| no-load power | at most 30 uW | 24.2 uW | typical | transistors |
-| comparator offset, worst of 20 seeds | at most 12 mV | 6.15 mV | typical, seed 17 | extracted layout |
-| LDO rejection at 10 kHz and 1 mA | at least 40 dB | 46.4 dB | fast_hot | schematic |
-| LDO rejection at 1 MHz and 1 mA, stretch | at least 20 dB | 13.4 dB (missed, 19.8 dB at best) | fast_hot | schematic |
-| start-up to within 3% at 1 mA | at most 10 us | 1.55 us | slow_cold | transistors |
-| LDO phase margin at 10 uA and 1 mA | at least 45 deg | 57.1 deg | typical, 10 uA | schematic |
-| model against transistors on efficiency at 1 mA and 3.3 V | at most 3 points | 1.18 points (model 62.31%, transistors 63.49%) | typical | model |
+| output within 1.2 V, static and through 10 uA to 1 mA steps | at most 50 mV | 31.0 mV | fast_hot | transistors |
+| the same, typical corner | at most 50 mV | 20.2 mV | typical | transistors |
+| output ripple at 1 mA | at most 25 mV | 12.2 mV | fast_hot | transistors |
+| efficiency at 1 mA and 3.3 V | at least 48% | 64.2% | fast_hot at 3.3 V | transistors |
+| efficiency at 1 mA and 3.3 V, stretch | at least 58% | 64.8% | typical | transistors |
+| no-load power | at most 30 uW | 8.3 uW | typical | transistors |
+| comparator offset, worst of 20 seeds | at most 12 mV | 6.06 mV | fast_hot, seed 15 | extracted layout |
+| LDO rejection at 10 kHz and 1 mA | at least 40 dB | 45.5 dB | fast_hot | schematic |
+| LDO rejection at 1 MHz and 1 mA, stretch | at least 20 dB | 11.2 dB (missed, 18.5 dB at best) | fast_hot | schematic |
+| start-up to within 3% at 1 mA | at most 10 us | 1.45 us | slow_cold | transistors |
+| LDO phase margin at 10 uA and 1 mA | at least 45 deg | 50.8 deg | fast_hot, 10 uA | schematic |
+| model against transistors on efficiency at 1 mA and 3.3 V | at most 3 points | 0.08 points (model 64.16%, transistors 64.24%) | fast_hot | model |
 | failures of the controller's self-checking bench | none | 0 | RTL and netlist | Icarus |
 | unknown controller outputs after reset | none | 0 | RTL and netlist | Icarus |
-| controller routing violations | none | 0 | | stock flow |
-| controller setup and hold slack, 5% derate | at least 0 ns | 9.98 ns and 0.147 ns | ff_n40C_1v95 | stock flow, OpenSTA |
+| controller routing violations | none | 0 | | detailed router |
+| controller setup slack over clocked paths, 5% derate | at least 0 ns | 24.13 ns | ss_100C_1v60 | stock flow, OpenSTA |
+| controller hold slack, 5% derate | at least 0 ns | 0.184 ns | ff_n40C_1v95 | stock flow, OpenSTA |
+
+Light load, from the same run (typical, 3.3 V, transistors, whole burst periods):
+
+| Row | Limit | Figure | Grant period | Sampled clocks |
+|---|---|---|---|---|
+| efficiency at 10 uA | at least 40% | 41.5% | 16.5 us | 19.4% |
+| efficiency at 100 uA | at least 60% | 59.0% (missed) | 1.99 us | 58.0% |
+| no-load power | at most 10 uW | 8.3 uW | 165 us | 13.2% |
+| model against transistors at 10 uA and 100 uA | at most 3 points | 0.45 and 0.53 points | | |
+| controller power with no load, from the idle testbench's activity | at most 4 uW | 3.71 uW (14.7 uW through soft start) | | tt_025C_1v80 |
+
+With no load the comparator draws 1.55 uW, the two clock gates 0.63 uW, the LDO 3.57 uW from VDD18 and 1.20 uW from VMID referred to VIN, the divider 0.75 uW referred to VIN, and the stage and its drivers 0.58 uW beyond the VMID loads (the `idle` testbench of that run). The exit from the slowest sampling rate into a 10 uA to 1 mA step stays within 15.6 mV, and within 17.6 mV with VDD18 at 1.62 V (row limit 35 mV, fast_hot).
 
 The project's own rows, from the same run:
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| LDO phase margin at 10, 30, 100, 300 uA and 1 mA | at least 50 deg | 52.4 deg | slow_cold, 300 uA |
-| load steps, the plan's budget | at most 35 mV | 27.7 mV | fast_hot |
-| load steps with VDD18 at 1.62 and 1.98 V | at most 35 mV | 32.5 mV | fast_hot, 1.62 V |
-| start-up to within 1% at 1 mA | at most 10 us | 2.34 us | slow_cold |
-| VOUT drift before the measuring window (load steps, steady, idle) | at most 1 mV | 0.66 mV | fast_hot, load steps |
-| no-load power, the plan's budget | at most 20 uW | 24.2 uW (missed) | typical |
-| VOUT with EN low, no load, VMID near 1.8 V | at most 50 mV | 39.3 mV | fast_hot |
-| VOUT after enable and re-enable at 10 uA | at most 50 mV | 32.1 mV | fast_hot, re-enable after 20 us |
-| comparator decision at 1 mV of overdrive | at most 2 ns | 1.91 ns | slow_cold |
-| comparator hysteresis, 20 seeds | 5 to 10 mV | 5.63 to 9.61 mV | slow_cold, fast_hot |
+| LDO phase margin at 10, 30, 100, 300 uA and 1 mA | at least 50 deg | 50.3 deg | typical, 300 uA |
+| load steps, the design's budget | at most 35 mV | 31.0 mV | fast_hot |
+| load steps with VDD18 at 1.62 and 1.98 V | at most 35 mV | 31.0 mV | fast_hot, 1.98 V |
+| start-up to within 1% at 1 mA | at most 10 us | 1.58 us | slow_cold |
+| VOUT drift before the measuring window (load steps, steady, idle) | at most 1 mV | 0.61 mV | typical, idle |
+| no-load power, the design's first budget | at most 20 uW | 8.3 uW | typical |
+| VOUT with EN low, no load, VMID near 1.8 V | at most 50 mV | 14.5 mV | fast_hot |
+| VOUT after enable and re-enable at 10 uA | at most 50 mV | 27.0 mV | fast_hot, first enable |
+| comparator decision at 1 mV of overdrive | at most 2 ns | 1.93 ns | slow_cold |
+| comparator hysteresis, 20 seeds | 5 to 10 mV | 5.57 to 9.49 mV | fast_hot |
 | switch on-resistance (S1, S2 and S3, S4) | at most 30 ohm | 29.0 ohm | fast_hot, S1 |
 | stage output resistance at 1 mA | at most 100 ohm | 73.3 ohm | slow_cold |
 | energy per granted cycle at 3.3 V | at most 35 pJ | 34.4 pJ | fast_hot |
-| LDO dropout at 1 mA | at most 110 mV (150 at slow_cold) | 49.4 mV (49.1 at slow_cold) | typical |
-| LDO ramps with VMID held still | at most 35 mV | 25.9 mV | fast_hot |
-| LDO bias from VDD18 with no load | at most 2 uW | 4.2 uW (missed) | typical |
-| divider ratio at 1 MHz against DC | at most 2% | 1.07% | slow_cold |
-| divider current | at most 1 uA | 0.86 uA | fast_hot |
+| the model's energy per granted cycle, and against the testbench | at most 35 pJ, within 1 pJ | 34.2 pJ, 0.20 pJ | fast_hot |
+| the model's grant rate against the transistors at 1 mA | within 5% | 0.20% | typical |
+| LDO dropout at 1 mA | at most 110 mV (150 at slow_cold) | 37.2 mV | fast_hot |
+| LDO ramps with VMID held still | at most 35 mV | 26.9 mV | fast_hot |
+| LDO bias from VDD18 with no load | at most 2 uW | 3.57 uW (missed) | typical |
+| divider ratio at 1 MHz against DC | at most 2% | 0.46% | slow_cold |
+| divider current | at most 1 uA | 0.48 uA | fast_hot |
 | VIN current and highest VMID with VDD18 at 0 | at most 10 uA, 1.98 V | 0.006 uA, 0.004 V | fast_hot |
 | dead time, VIN and VDD18 at both ends | at least 1 ns | 1.67 ns | slow_cold, 3.6 V, 1.98 V |
-| start-up at 3.6 V with 1.62 V, and at 3.0 V with 1.98 V | at most 10 us | 1.57 us | fast_hot, 3.0 V, 1.98 V |
+| start-up at 3.6 V with 1.62 V, and at 3.0 V with 1.98 V | at most 10 us | 1.93 us | fast_hot, 3.0 V, 1.98 V |
 | VDD18 at which the stage leaves its all-off state | at most 1.62 V | 1.06 V | slow_cold |
 
-The hysteresis figures come from the run logs of the offset row's 60 samples in that run. In the same run the model testbench measured the extracted comparator at 11.6 uW at typical against the plan's 5 uW, and the LDO's bias row read 4.2 uW against 2 uW, which together put the no-load power over the plan's budget while it meets the specification's limit. The attempts on both are recorded in the comparator's and the LDO's documents. The crossings of the specification's ranges are recorded in `doc/crossings.rst` (`make crossings`), and the rows that miss there are listed in `signoff/pending`. The drawn comparator's bounding box is 13,518 um2 in that run, 86.0 x 157.2 um as the comparator's document gives it.
+The hysteresis range is the least and greatest over the offset row's 60 samples in that run. The crossings of the specification's ranges are recorded in `doc/crossings.rst` (`make crossings`, not run again for this circuit), and the rows that miss there are listed in `signoff/pending`. The drawn comparator's bounding box is 13,518 um2 in that run.
 
-The controller draws 12.0 uW from VDDD at 15 MHz with soft start ended (the flow's power report at tt_025C_1v80, in the same run). This is reported apart from the analog blocks and is not in the efficiency or the no-load power, which count VIN and VDD18. The model's document (`doc/model.rst`) gives its parameters at each corner, and `make model` draws the curves that are too long for CI: efficiency against load from 10 uA to 3 mA, the output ripple spectrum, and the LDO's headroom at 3.3 and 3.6 V with the no-load margin at 3.0 V against the comparator's offset.
+The controller's power is drawn from VDDD and is reported apart from the analog blocks; it is not in the efficiency or the no-load power, which count VIN and VDD18. The model's document (`doc/model.rst`) gives its equations, and `make model` draws the curves that are too long for CI: efficiency against load from 10 uA to 3 mA, the output ripple spectrum, and the LDO's headroom at 3.3 and 3.6 V with the no-load margin at 3.0 V against the comparator's offset.
 
 The whole-circuit testbenches use ngspice's KLU solver, which gave the same figures as the default solver to every printed digit for `load_steps` at fast_hot and `startup` at slow_cold (`signoff sim`, against the clean-clone run of commit 38420df), in about 10% less time.
 
