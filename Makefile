@@ -41,10 +41,8 @@ MODEL := $(BUILD)/model
 
 model: all $(VENV)/ready
 	signoff sim signoff/kolra.toml model --corner typical -j 1 --out $(MODEL)/typical
-	# the light-load rows run here too, outside the supply their testbench is written for, so
-	# these two may exit non-zero; the plots read only their 1 mA runs and stop without them
-	-signoff sim signoff/kolra.toml model --corner typical --at vdd=3.6 -j 1 --out $(MODEL)/typical_3v6
-	-signoff sim signoff/kolra.toml model --corner slow_cold --at vdd=3.0 -j 1 --out $(MODEL)/slow_cold_3v0
+	signoff sim signoff/kolra.toml model --corner typical --at vdd=3.6 -j 1 --out $(MODEL)/typical_3v6
+	signoff sim signoff/kolra.toml model --corner slow_cold --at vdd=3.0 -j 1 --out $(MODEL)/slow_cold_3v0
 	$(PYTHON) -m model.plots --typical $(MODEL)/typical/spec/model/typical_vdd_3.3 \
 		--light $(MODEL)/typical/spec/model/typical_iload_10u_vdd_3.3 $(MODEL)/typical/spec/model/typical_iload_100u_vdd_3.3 \
 		--high-supply $(MODEL)/typical_3v6/spec/model/typical_vdd_3.6 \
