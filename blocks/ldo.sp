@@ -2,13 +2,13 @@
 
 * pass device and its copies
 xpass VOUT pg VMID VMID sky130_fd_pr__pfet_01v8_lvt w=660 l=0.75 nf=22 ad=99 as=99 pd=686.8 ps=686.8 $ 1 ma in 60 mv of dropout, small gate for the light-load pole and slew
-xdiode pg pg VMID VMID sky130_fd_pr__pfet_01v8_lvt w=10 l=0.75 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half a pass finger, n = 66, halves the gate drive current
+xdiode pg pg VMID VMID sky130_fd_pr__pfet_01v8_lvt w=10 l=0.75 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 um against 660, n = 66, halves the gate drive current
 xcopy nb pg VMID VMID sky130_fd_pr__pfet_01v8_lvt w=4 l=0.75 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1/165 of the load
 
 * transconductor and dropout clamp
 xgm pg ea ts VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 nf=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ thick oxide lifts ea, half width keeps the loop gain with n = 66
 xgmen ts EN tc VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ switch, wide for the clamp current
-xclamp tc nref VSS VSS sky130_fd_pr__nfet_01v8 w=720 l=1 nf=24 ad=108 as=108 pd=750 ps=750 $ 720 x nref, about 3 x the diode current at 1 ma, 2 x at ss
+xclamp tc nref VSS VSS sky130_fd_pr__nfet_01v8 w=720 l=1 nf=24 ad=108 as=108 pd=750 ps=750 $ 720 x nref, about 6 x the diode current at 1 ma, 4 x at ss
 
 * error amplifier on vdd18
 xin1 d1 vrf tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ thick oxide keeps the tail low at 1.2 v input
@@ -47,11 +47,11 @@ xoutd nout nout VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=
 xtail2 tail nout VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.2 ua of tail, which with xcz sets the overshoot after a falling load
 
 * leakage bleed
-* a pass finger held off copies the pass device's leakage and twice that is drawn from vout, so
+* a 1/33 copy of the pass device held off copies its leakage and twice that is drawn from vout, so
 * an unloaded output stays regulated at fast_hot while this bleed is negligible at typical
-xleak leak VMID VMID VMID sky130_fd_pr__pfet_01v8_lvt w=20 l=0.75 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ one pass finger, held off
+xleak leak VMID VMID VMID sky130_fd_pr__pfet_01v8_lvt w=20 l=0.75 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1/33 of the pass width, held off
 xleakd leak leak VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xleakout VOUT leak VSS VSS sky130_fd_pr__nfet_01v8 w=66 l=2 nf=1 ad=19.14 as=19.14 pd=132.58 ps=132.58 $ 66 x the finger, twice the pass leakage
+xleakout VOUT leak VSS VSS sky130_fd_pr__nfet_01v8 w=66 l=2 nf=1 ad=19.14 as=19.14 pd=132.58 ps=132.58 $ 66 x the copy, twice the pass leakage
 
 * gate pull-up
 * a resistor from vmid to the pass gate closes the gate quickly at light load and lifts the gate

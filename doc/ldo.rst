@@ -4,7 +4,7 @@ LDO
 The LDO takes the intermediate rail (VMID, about 1.35 to 1.7 V) down to 1.2 V for loads
 of 10 uA to 1 mA. Its pass gate is driven with a current, as described in the Kolra
 architecture (Blocks). An NMOS transconductor (``xgm``) pulls its current through a
-diode-connected copy of the pass device (``xdiode``, half a finger, 1 to 66), so the gate sits one
+diode-connected copy of the pass device (``xdiode``, 10 um against the pass device's 660 um, 1 to 66), so the gate sits one
 gate-source voltage below VMID and follows it. The error amplifier is a five-transistor
 stage with a thick-oxide NMOS input pair and an LVT PMOS mirror, supplied from VDD18.
 VOUT drives ``xin2``, whose rise lowers the transconductor's gate (design review, R6).
@@ -54,7 +54,7 @@ Bias
 The reference current (about 0.25 uA at typical) is set by a 5 Mohm res_high_po from
 VDD18 into ``nref`` and runs whenever VDD18 is present. ``nref`` sets 0.5 uA of the
 amplifier's tail (``xtail0``), the lag node's sink and the dropout clamp ``xclamp`` in
-the transconductor's source (about 3 times the diode current at 1 mA and twice at
+the transconductor's source (about 6 times the diode current at 1 mA and four times at
 slow_cold). In dropout the clamp holds the diode current, so the pass device stays in
 its linear region and VOUT follows VMID less the dropout.
 
@@ -77,7 +77,7 @@ enough that this weak pull-up gives the margin at 10 uA.
 At no load the output needs a bleed for two reasons. A start-up or a falling load can
 leave VOUT above its level, and only the bleed brings it back, which ``xbleed`` does in
 about 100 us from a start-up overshoot. At fast_hot the pass device's own leakage, with
-its gate at VMID, exceeds that bleed. ``xleak`` is one pass finger held off, and ``xleakd``
+its gate at VMID, exceeds that bleed. ``xleak`` is a 20 um copy of the pass device (1/33 of its width) held off, and ``xleakd``
 and ``xleakout`` draw 66 times its leakage from VOUT, twice the pass device's. That
 bleed follows the leakage over process and temperature, so it is negligible at typical.
 
@@ -148,7 +148,7 @@ Design failures
 
 Gate drive current at light load
   With a 1 to 33 diode the gate drive took 3% of the load from VMID, about 2.5 points of
-  efficiency at 100 uA and 1 mA. The diode is half a finger (1 to 66) and the
+  efficiency at 100 uA and 1 mA. The diode is 10 um wide (1 to 66) and the
   transconductor half as wide, so the loop gain is unchanged. The gate pole halves, and the
   lowest phase margin over the load range moved to about 50 degrees at 300 uA.
 
