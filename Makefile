@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFFS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 
-.PHONY: all layout run flow crossings model signoff check test datasheet clean $(SIGNOFFS)
+.PHONY: all layout extract run flow crossings model signoff check test datasheet clean $(SIGNOFFS)
 
 all: $(BUILD)/burst_ctrl layout
 
@@ -17,11 +17,20 @@ $(BUILD)/burst_ctrl: rtl/burst_ctrl.sv flow/config.mk flow/constraint.sdc flow/r
 flow:
 	python3 flow/run_flow.py $(BUILD)/flow
 
-# comparator layout from the kit's device generators
-layout: $(BUILD)/layout/comparator.gds
+# drawn blocks from the kit's device generators, each in a folder of its own under build/layout
+DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 
-$(BUILD)/layout/comparator.gds: layout/comparator.tcl
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/comparator.tcl
+layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $<
+
+# what a chip team takes: build/extracted/BLOCK.spice and the LVS report build/lvs/BLOCK/cells/BLOCK/netgen.out
+extract: layout
+	@for block in $(DRAWN); do \
+		signoff extract signoff/$$block.toml $$block || exit 1; \
+		signoff run signoff/$$block.toml --only lvs --out $(BUILD)/lvs/$$block || exit 1; \
+	done
 
 $(VENV)/ready: requirements.txt
 	/usr/bin/python3 -m venv $(VENV)

@@ -1,6 +1,6 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/comparator.tcl
 
-set out build/layout
+set out build/layout/comparator
 file delete -force $out
 file mkdir $out
 cd $out
@@ -453,5 +453,5 @@ foreach {rule boxes} $errors {
     }
 }
 writeall force
-gds write comparator.gds
+gds write ../comparator.gds
 quit -noprompt

@@ -108,6 +108,7 @@ Other targets, outside CI:
 | Target | What it does |
 |---|---|
 | `make layout` | draws the comparator into `build/layout/` (the GDS is never committed) |
+| `make extract` | writes each drawn block's extracted netlist to `build/extracted/BLOCK.spice` and its LVS report to `build/lvs/BLOCK/cells/BLOCK/netgen.out` |
 | `make flow` | takes the controller through the stock OpenROAD flow into `build/flow` and prints routing violations, slack at the slow and fast corners, the margin on EN and power, with and without the idle testbench's activity |
 | `make model` | runs the model testbench at typical and at slow_cold with VIN 3.0 V and the comparator's 20 offset samples there, and writes the model's plots into `doc/` |
 | `make crossings` | runs each block's shortest benches at the crossings of the specification's ranges and writes `doc/crossings.rst` |
