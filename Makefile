@@ -69,6 +69,7 @@ RUN_LABEL = the signoff run of commit $(shell git rev-parse --short HEAD)$(if $(
 
 datasheet: signoff $(VENV)/ready
 	$(PYTHON) datasheet/curves.py $(BUILD)/signoff/kolra/spec --label "$(RUN_LABEL)"
+	for block in $(DRAWN); do $(PYTHON_EXE) layout/render.py $(BUILD)/layout/$$block.gds doc/$${block}_layout.png || exit 1; done
 	$(PYTHON) datasheet/render.py --label "$(RUN_LABEL)"
 
 check: all $(VENV)/ready

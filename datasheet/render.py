@@ -1,4 +1,5 @@
 import argparse
+import json
 import re
 import sys
 import tomllib
@@ -7,17 +8,42 @@ from string import Template
 
 from netlist import logical_lines
 
-SHOWN_BY = {
-    "transistors": "transistors, comparator extracted",
-    "schematic": "schematic",
-    "extracted layout": "extracted layout",
+# the block each bench simulates, and the section of the datasheet that gives its rows
+BENCH_BLOCK = {
+    "load_steps": "supply",
+    "steady": "supply",
+    "idle": "supply",
+    "startup": "supply",
+    "light": "supply",
+    "exit": "supply",
+    "switch_ron": "power_stage",
+    "stage": "power_stage",
+    "clock_gen": "clock_gen",
+    "power_order": "clock_gen",
+    "vdd18_sense": "clock_gen",
+    "comparator_offset": "comparator",
+    "comparator_speed": "comparator",
+    "comparator": "comparator",
+    "divider_ratio": "divider",
+    "divider": "divider",
+    "ldo_psrr": "ldo",
+    "ldo_loop": "ldo",
+    "ldo_ramp": "ldo",
+    "ldo_bias": "ldo",
+    "ldo_enable": "ldo",
+    "ldo_mismatch": "ldo",
+    "ldo": "ldo",
+    "logic": "controller",
+    "flow": "controller",
+    "model": "model",
+    "model_grant": "model",
 }
 BENCH_SHOWN_BY = {
+    "supply": "transistors",
+    "controller": None,
     "model": "model against transistors",
-    "logic": "RTL and netlist in Icarus",
-    "flow": "routed netlist in OpenSTA",
-    "comparator": "drawn layout",
 }
+CONTROLLER_SHOWN_BY = {"logic": "RTL and netlist in Icarus", "flow": "routed netlist in OpenSTA"}
 PARENTHESIS = re.compile(r"^(.*?)\s*\(([^()]*)\)$")
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 CORNERS = ("typical", "slow_cold", "fast_hot")
@@ -71,13 +97,43 @@ def read_table(path):
 
 
 def split_about(row):
+    """The row's text without the netlist that its last parenthesis names."""
     match = PARENTHESIS.match(row["about"])
-    if match and match.group(2) in SHOWN_BY:
-        return match.group(1), SHOWN_BY[match.group(2)]
+    if match and match.group(2) in ("transistors", "schematic", "extracted layout"):
+        return match.group(1)
+    return row["about"]
+
+
+def block_of(row):
     bench = row["figure"].split(".")[0]
-    if bench not in BENCH_SHOWN_BY:
-        raise ValueError(f"row {row['name']}: no way to tell what shows it")
-    return row["about"], BENCH_SHOWN_BY[bench]
+    if bench not in BENCH_BLOCK:
+        raise ValueError(f"row {row['name']}: bench {bench} belongs to no block")
+    return BENCH_BLOCK[bench]
+
+
+def drawn_cells(config):
+    """Cells that a configuration simulates from their layout."""
+    data = tomllib.loads(Path(config).read_text())
+    return {cell["name"] for cell in data.get("cell", []) if cell.get("layout")}
+
+
+def shown_by(row, drawn, all_drawn):
+    """What the row's figure was simulated on, from the configuration's cells."""
+    block = block_of(row)
+    if block == "controller":
+        return CONTROLLER_SHOWN_BY[row["figure"].split(".")[0]]
+    if block == "supply":
+        extracted = sorted(drawn)
+        if not extracted:
+            return "transistors, schematics"
+        if set(extracted) == set(all_drawn):
+            return "transistors, drawn blocks extracted"
+        return "transistors, " + " and ".join(extracted) + " extracted"
+    if block == "model":
+        return BENCH_SHOWN_BY["model"]
+    if block == "power_stage" or block == "clock_gen":
+        return "schematic"
+    return "extracted layout" if block in drawn else "schematic"
 
 
 def best(row, entry):
@@ -87,15 +143,20 @@ def best(row, entry):
     return entry["Least"] if "max" in row else entry["Greatest"]
 
 
-def judged(rows, table):
+def judged(rows, table, drawn=(), all_drawn=(), config="kolra"):
     by_about = {entry["Row"]: entry for entry in table}
     result = []
     for row in rows:
         if row["about"] not in by_about:
             raise ValueError(f"row {row['name']} is missing from the run's table")
         entry = by_about[row["about"]]
-        description, shown = split_about(row)
-        result.append(dict(row, entry=entry, description=description, shown=shown))
+        result.append(dict(
+            row,
+            entry=entry,
+            config=config,
+            description=split_about(row),
+            shown=shown_by(row, set(drawn), set(all_drawn)),
+        ))
     return result
 
 
@@ -272,37 +333,200 @@ def model_table(spec):
     return list_table(["Corner", "Model", "Transistors", "Difference (points)"], lines)
 
 
+def read_values(path):
+    """signoff's spec/values.csv, as each row's list of (where, value)."""
+    lines = Path(path).read_text().splitlines()
+    if not lines or lines[0].split(",")[:3] != ["row", "where", "value"]:
+        raise ValueError(f"{path}: not a signoff values file")
+    values = {}
+    for number, line in enumerate(lines[1:], 2):
+        if not line.strip():
+            continue
+        cells = line.split(",")
+        if len(cells) < 3:
+            raise ValueError(f"{path}:{number}: {len(cells)} cells")
+        try:
+            value = float(cells[2])
+        except ValueError:
+            raise ValueError(f"{path}:{number}: {cells[2]!r} is no number") from None
+        values.setdefault(cells[0], []).append((cells[1], value))
+    return values
+
+
+def spread(entries):
+    """Least, typical and greatest figure: typical is the typical corner's, or the median of its
+    samples or conditions where it has several."""
+    if not entries:
+        raise ValueError("a row with no figures")
+    numbers = [value for _, value in entries]
+    typical = sorted(value for where, value in entries if where.split()[0] == "typical")
+    middle = None
+    if typical:
+        half = len(typical) // 2
+        middle = typical[half] if len(typical) % 2 else (typical[half - 1] + typical[half]) / 2
+    return min(numbers), middle, max(numbers)
+
+
+def number(value):
+    if value is None:
+        return ""
+    if value != 0 and abs(value) < 0.01:
+        return f"{value:.2g}"
+    return f"{value:.4g}" if abs(value) < 1000 else f"{value:,.0f}"
+
+
+def conditions(row):
+    parts = []
+    for name, value in row.get("at", {}).items():
+        values = value if isinstance(value, list) else [value]
+        parts.append(f"{name} " + ", ".join(str(item) for item in values))
+    if "samples" in row:
+        parts.append(f"{row['samples']} seeds")
+    corners = row.get("corners")
+    if corners and set(corners) != set(CORNERS):
+        parts.append(" and ".join(corners) + " only")
+    return "; ".join(parts)
+
+
+def figures_table(rows, values):
+    """Each row's least, typical and greatest figure over its corners, samples and conditions."""
+    lines = []
+    for row in rows:
+        if row["name"] not in values[row["config"]]:
+            raise ValueError(f"row {row['name']} has no figures in the run of {row['config']}")
+        least, typical, greatest = spread(values[row["config"]][row["name"]])
+        word = status(row["entry"])
+        alone = "block alone" if row["config"] != "kolra" else ""
+        lines.append([
+            row["description"][0].upper() + row["description"][1:],
+            "; ".join(part for part in (alone, conditions(row)) if part),
+            number(least),
+            number(typical),
+            number(greatest),
+            limit_text(row, row["entry"]),
+            row["shown"],
+            f"{word} (stretch)" if row.get("stretch") else word,
+        ])
+    return list_table(["Row", "Conditions", "Min", "Typ", "Max", "Limit", "Shown by", "Status"], lines)
+
+
+def budget_table(rows, basis):
+    lines = []
+    for row in rows:
+        if row["name"] not in basis:
+            raise ValueError(f"row {row['name']} has no basis")
+        lines.append([f"``{row['name']}``", limit_text(row, row["entry"]), basis[row["name"]]])
+    return list_table(["Row", "Limit", "Basis"], lines)
+
+
+def layout_text(report, cell):
+    """The drawn block's size and its DRC and LVS verdicts in its own configuration."""
+    data = json.loads(Path(report).read_text())
+    figures = data["figures"]
+    area, wiring = f"{cell}.area_um2", f"{cell}.wiring_fF"
+    if area not in figures or wiring not in figures:
+        raise ValueError(f"{report}: no area or wiring figure for {cell}")
+    checks = data["checks"]
+    verdicts = {}
+    for check in ("drc", "lvs"):
+        if check not in checks:
+            raise ValueError(f"{report}: no {check} check")
+        verdicts[check] = checks[check]["status"]
+    return (f"The drawn {cell} measures {figures[area]:,.0f} um2 (bounding box) and carries "
+            f"{figures[wiring]:.0f} fF of extracted wiring capacitance. In its own configuration "
+            f"DRC reads {verdicts['drc']} and LVS {verdicts['lvs']} ({data['verdict'].lower()} verdict "
+            f"for the configuration).")
+
+
+def readme_table(rows, label):
+    lines = [
+        f"Generated by `make datasheet` from {label}; the datasheet (`doc/datasheet.rst`) gives every",
+        "row at each corner, and the figures are not copied anywhere else.",
+        "",
+        "| Row | Limit | Worst | Where | Shown by | Status |",
+        "|---|---|---|---|---|---|",
+    ]
+    for row in rows:
+        entry = row["entry"]
+        word = status(entry)
+        lines.append("| " + " | ".join([
+            row["description"],
+            limit_text(row, entry),
+            with_unit(entry["Worst"], row),
+            entry["Where"],
+            row["shown"],
+            f"{word} (stretch)" if row.get("stretch") else word,
+        ]) + " |")
+    return "\n".join(lines)
+
+
+def replace_between(text, start, end, body):
+    if text.count(start) != 1 or text.count(end) != 1 or text.index(start) > text.index(end):
+        raise ValueError(f"the markers {start} and {end} must each stand once, in order")
+    head, rest = text.split(start)
+    _, tail = rest.split(end)
+    return f"{head}{start}\n{body}\n{end}{tail}"
+
+
+README_START = "<!-- results: generated by make datasheet, do not edit -->"
+README_END = "<!-- end of results -->"
+SECTIONS = ("supply", "power_stage", "clock_gen", "comparator", "divider", "ldo", "controller", "model")
+
+
 def main(argv):
     parser = argparse.ArgumentParser()
     parser.add_argument("--template", default="datasheet/template.rst")
     parser.add_argument("--out", default="doc/datasheet.rst")
+    parser.add_argument("--readme", default="README.md")
     parser.add_argument("--runs", default="build/signoff")
     parser.add_argument("--bases", default="datasheet/budgets.toml")
     parser.add_argument("--label", required=True, help="the run, as the datasheet names it")
     arguments = parser.parse_args(argv)
     runs = Path(arguments.runs)
 
-    kolra = judged(rows_of("signoff/kolra.toml"), read_table(runs / "kolra/spec/table.md"))
-    comparator = judged(rows_of("signoff/comparator.toml"), read_table(runs / "comparator/spec/table.md"))
-    area = next(row for row in comparator if row["figure"] == "comparator.area_um2")
+    # the whole supply first, then each drawn block alone
+    configs = sorted(
+        (path for path in Path("signoff").glob("*.toml") if not path.name.endswith(".limits.toml")),
+        key=lambda path: (path.stem != "kolra", path.stem),
+    )
+    drawn = set().union(*(drawn_cells(config) for config in configs))
+    rows, values, layouts = [], {}, {}
+    for config in configs:
+        name = config.stem
+        table = read_table(runs / name / "spec/table.md")
+        rows.extend(judged(rows_of(config), table, drawn_cells(config), drawn, name))
+        values[name] = read_values(runs / name / "spec/values.csv")
+        if name != "kolra":
+            for cell in drawn_cells(config):
+                layouts[cell] = layout_text(runs / name / "report.json", cell)
 
-    values = {
+    figures = [row for row in rows if not row["figure"].endswith(".area_um2")]
+    kolra = [row for row in figures if row["config"] == "kolra"]
+    values_of = {
         "label": arguments.label,
-        "binding": rows_table([row for row in kolra if row["locked"] and not row.get("stretch")]),
-        "stretch": rows_table([row for row in kolra if row.get("stretch")]),
-        "budgets": rows_table([row for row in kolra if not row["locked"]], bases(arguments.bases)),
-        "comparator": rows_table([row for row in comparator if row["figure"] != "comparator.area_um2"]),
-        "comparator_area": f"{float(area['entry']['Worst']):,.0f}",
+        "summary": rows_table([row for row in kolra if row["locked"] and not row.get("stretch")]),
+        "stretch": rows_table([row for row in figures if row.get("stretch")]),
+        "budgets": budget_table([row for row in figures if not row["locked"]], bases(arguments.bases)),
         "mim": mim_table(sorted(Path("blocks").glob("*.sp"))),
-        "misses": misses(kolra + comparator),
+        "misses": misses(figures),
         "pending": pending("signoff/pending"),
         "model": model_table(runs / "kolra/spec"),
         "light": light_table(runs / "kolra/spec"),
         "idle": idle_table(runs / "kolra/spec"),
         "controller": controller_table(bench_log(runs / "kolra/spec", "flow")),
     }
-    text = Template(Path(arguments.template).read_text()).substitute(values)
+    for section in SECTIONS:
+        values_of[f"{section}_figures"] = figures_table([row for row in figures if block_of(row) == section], values)
+    for cell in ("comparator", "divider", "ldo"):
+        if cell not in layouts:
+            raise ValueError(f"no configuration of its own draws {cell}")
+        values_of[f"{cell}_layout"] = layouts[cell]
+    text = Template(Path(arguments.template).read_text()).substitute(values_of)
     Path(arguments.out).write_text(text)
+
+    summary = [row for row in kolra if row["locked"]]
+    readme = Path(arguments.readme)
+    readme.write_text(replace_between(readme.read_text(), README_START, README_END, readme_table(summary, arguments.label)))
 
 
 if __name__ == "__main__":

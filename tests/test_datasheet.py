@@ -85,14 +85,101 @@ def test_row_missing_from_run_fails():
         render.judged([absent], render.read_table(CASES / "table.md"))
 
 
-def test_shown_by():
-    assert render.split_about(RIPPLE)[1] == "transistors, comparator extracted"
-    assert render.split_about(REJECTION) == (
-        "LDO rejection from its input at 1 MHz and 1 mA, stretch goal", "schematic")
-    model = {"name": "model_agreement", "figure": "model.efficiency_error_pts", "about": "model against transistors"}
-    assert render.split_about(model)[1] == "model against transistors"
+def test_about_loses_its_netlist():
+    assert render.split_about(REJECTION) == "LDO rejection from its input at 1 MHz and 1 mA, stretch goal"
+    assert render.split_about({"about": "failures of the bench (in Icarus)"}) == "failures of the bench (in Icarus)"
+
+
+def test_shown_by_follows_the_drawn_cells():
+    drawn = {"comparator", "divider", "ldo"}
+    assert render.shown_by(REJECTION, {"ldo"}, drawn) == "extracted layout"
+    assert render.shown_by(REJECTION, {"comparator"}, drawn) == "schematic"
+    assert render.shown_by(RIPPLE, drawn, drawn) == "transistors, drawn blocks extracted"
+    assert render.shown_by(RIPPLE, {"comparator"}, drawn) == "transistors, comparator extracted"
+    logic = {"name": "logic_bench", "figure": "logic.failures"}
+    assert render.shown_by(logic, drawn, drawn) == "RTL and netlist in Icarus"
+
+
+def test_bench_of_no_block_fails():
     with pytest.raises(ValueError):
-        render.split_about({"name": "x", "figure": "unknown.figure", "about": "no source"})
+        render.block_of({"name": "x", "figure": "unknown.figure"})
+
+
+def test_values_by_row():
+    values = render.read_values(CASES / "values.csv")
+    assert values["ripple"][2] == ("fast_hot", 12.2)
+    assert len(values["offset"]) == 5
+
+
+def test_garbled_values_fail():
+    with pytest.raises(ValueError):
+        render.read_values(CASES / "values_garbled.csv")
+    with pytest.raises(ValueError):
+        render.read_values(CASES / "table.md")
+
+
+def test_spread_over_corners():
+    values = render.read_values(CASES / "values.csv")
+    assert render.spread(values["ripple"]) == (0.25, 6.3, 12.2)
+    assert render.spread(list(reversed(values["ripple"]))) == (0.25, 6.3, 12.2)
+
+
+def test_spread_takes_the_median_of_typical_samples():
+    values = render.read_values(CASES / "values.csv")
+    # typical samples 1, 2, 4 and 9 mV: the median is 3 mV, and fast_hot's 0.5 mV is the least
+    assert render.spread(values["offset"]) == (0.5, 3.0, 9.0)
+    assert render.spread([("fast_hot", 2.0), ("slow_cold", 1.0)]) == (1.0, None, 2.0)
+    with pytest.raises(ValueError):
+        render.spread([])
+
+
+def test_figures_table():
+    rows = render.judged([RIPPLE, BIAS], render.read_table(CASES / "table.md"), config="kolra")
+    text = render.figures_table(rows, {"kolra": render.read_values(CASES / "values.csv")})
+    assert "     - 0.25\n     - 6.3\n     - 12.2" in text
+    assert "     - 3.57\n     - 3.57\n     - 3.57" in text
+    assert "at most 25 mV" in text
+
+
+def test_figures_table_without_figures_fails():
+    rows = render.judged([EFFICIENCY], render.read_table(CASES / "table.md"), config="kolra")
+    with pytest.raises(ValueError):
+        render.figures_table(rows, {"kolra": render.read_values(CASES / "values.csv")})
+
+
+def test_conditions():
+    row = dict(RIPPLE, at={"iload": ["10u", "1m"]}, samples=20, corners=["typical"])
+    assert render.conditions(row) == "iload 10u, 1m; 20 seeds; typical only"
+    assert render.conditions(RIPPLE) == ""
+
+
+def test_layout_text():
+    text = render.layout_text(CASES / "report.json", "ldo")
+    assert "612,346 um2" in text and "2210 fF" in text
+    assert "DRC reads pass and LVS fail" in text
+
+
+def test_layout_text_needs_both_checks_and_figures():
+    with pytest.raises(ValueError):
+        render.layout_text(CASES / "report_without_lvs.json", "ldo")
+    with pytest.raises(ValueError):
+        render.layout_text(CASES / "report.json", "divider")
+
+
+def test_readme_results_are_replaced():
+    text = (CASES / "readme.md").read_text()
+    result = render.replace_between(text, render.README_START, render.README_END, "new table")
+    assert "an old table" not in result and "new table" in result
+    assert result.endswith("After.\n")
+    with pytest.raises(ValueError):
+        render.replace_between((CASES / "readme_without_end.md").read_text(), render.README_START, render.README_END, "x")
+
+
+def test_readme_table():
+    rows = render.judged([RIPPLE, EFFICIENCY], render.read_table(CASES / "table.md"))
+    text = render.readme_table(rows, "the run")
+    assert "| output ripple peak to peak at 1 mA | at most 25 mV | 6.04 mV | fast_hot |" in text
+    assert "from the run;" in text
 
 
 def test_mim_area():
@@ -152,6 +239,15 @@ def test_budget_row_without_basis_fails():
     rows = render.judged([EFFICIENCY], render.read_table(CASES / "table.md"))
     with pytest.raises(ValueError):
         render.rows_table(rows, render.bases(CASES / "budgets.toml"))
+    with pytest.raises(ValueError):
+        render.budget_table(rows, render.bases(CASES / "budgets.toml"))
+
+
+def test_budget_table_gives_limit_and_basis():
+    rows = render.judged([RIPPLE], render.read_table(CASES / "table.md"))
+    text = render.budget_table(rows, render.bases(CASES / "budgets.toml"))
+    assert "``ripple``" in text and "at most 25 mV" in text and "rejection of VMID" in text
+    assert "6.04" not in text
 
 
 def test_bases_outside_their_table_fail():
