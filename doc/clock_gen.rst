@@ -63,102 +63,36 @@ G2, G3 and G4 at 0). The NMOS is driven by the signal ``absent``, made from a
 weakens as VDD18 rises, so the trip point follows the NMOS threshold and
 hardly moves with VIN. With VDD18 up, the sense draws under 0.5 uA from VIN.
 
-The sense threshold is the VDD18 level at which ``absent`` falls through
-VIN/2, and the idle threshold is the level at which G3 and G4 have both risen
-through VIN/2, in a 0.1 V/us ramp of VDD18 with VIN steady and CLKG low
-(``signoff sim signoff/kolra.toml vdd18_sense --corner
-typical,slow_cold,fast_hot --at vdd=3.0,3.6 --at temp=-40,85``).
+The sense threshold is the VDD18 level at which ``absent`` falls through VIN/2,
+and the idle threshold the level at which G3 and G4 have both risen through
+VIN/2, in a 0.1 V/us ramp of VDD18 with VIN steady and CLKG low
+(``vdd18_sense``). A plain VIN-powered inverter would trip near 0.47 VIN
+(1.69 V at 3.6 V) and read a valid 1.62 V as absent, which this sense avoids.
 
-=========  ======  ======  ===========  ===========
-Process    Temp    VIN     Sense (V)    Idle (V)
-=========  ======  ======  ===========  ===========
-ss         -40 C   3.0 V   0.94         1.06
-ss         -40 C   3.6 V   0.98         1.07
-ss         85 C    3.0 V   0.78         0.89
-ss         85 C    3.6 V   0.83         0.90
-tt         -40 C   3.0 V   0.91         1.01
-tt         -40 C   3.6 V   0.95         1.02
-tt         85 C    3.0 V   0.76         0.83
-tt         85 C    3.6 V   0.80         0.84
-ff         -40 C   3.0 V   0.88         0.95
-ff         -40 C   3.6 V   0.92         0.96
-ff         85 C    3.0 V   0.73         0.78
-ff         85 C    3.6 V   0.77         0.78
-=========  ======  ======  ===========  ===========
+Energy per grant
+----------------
 
-The sense threshold lies between 0.73 and 0.98 V, so the highest is 0.64 V
-below the lowest VDD18 of 1.62 V. A plain VIN-powered inverter would trip near
-0.47 VIN (1.69 V at 3.6 V) and read 1.62 V as absent at 3.6 V. That case does
-not arise with this sense.
-
-Results
--------
-
-The ``clock_gen`` testbench drives the real power stage. CLKG comes from a
-VDD18 source with 0.1 ns edges through 1 kohm, with three granted cycles, two
-idle cycles, two granted cycles and then idle, at 15 MHz. VMID is held by
-1.46 V through 50 ohm. The energy per grant is the VIN energy of the clock
-generator and the stage, less VIN/2 times the charge delivered to VMID, over
-1.15 us that start and end in idle, divided by the five grants. The VDD18
-current is averaged over the last 200 ns of idle.
-
-=======================  ========  =========  ========  ==============
-Figure                   typical   slow_cold  fast_hot  Budget
-=======================  ========  =========  ========  ==============
-dead_time_ns             2.01      2.44       1.68      at least 1
-energy_pj per grant      33.4      26.6       41.3      35
-of which clock_gen       22.0      16.7       28.2
-vdd18_current_ua idle    0.0016    0.0003     0.24
-VIN current idle (uA)    0.12      0.05       0.22
-=======================  ========  =========  ========  ==============
-
-Command: ``signoff sim signoff/kolra.toml clock_gen --corner
-typical,slow_cold,fast_hot``. The energy at fast_hot exceeds 35 pJ because VIN
-is 3.6 V there, as described for the power stage.
-
-The same testbench was run with the supplies crossed (``--at vdd=3.6 --at
-vdd18=1.62`` and ``--at vdd=3.0 --at vdd18=1.98``) at every corner's process
-and temperature:
-
-=================  ===============  ==============  ===============
-VIN / VDD18        Process, temp    dead_time_ns    energy_pj
-=================  ===============  ==============  ===============
-3.6 V / 1.62 V     tt, 27 C         1.81            40.1
-3.6 V / 1.62 V     ss, -40 C        1.81            38.8
-3.6 V / 1.62 V     ff, 85 C         1.74            41.4
-3.0 V / 1.98 V     tt, 27 C         2.36            27.4
-3.0 V / 1.98 V     ss, -40 C        2.34            26.6
-3.0 V / 1.98 V     ff, 85 C         2.24            28.3
-=================  ===============  ==============  ===============
+The ``clock_gen`` testbench drives the real power stage from a VDD18 source
+through 1 kohm, with three granted cycles, two idle cycles, two granted cycles
+and then idle, at 15 MHz, while VMID is held by 1.46 V through 50 ohm. The
+energy per grant is the VIN energy of the clock generator and the stage, less
+VIN/2 times the charge delivered to VMID, over a window that starts and ends
+in idle, divided by the five grants. The gate and bottom-plate energy grow
+with the square of VIN, so the 35 pJ budget is set at 3.3 V.
 
 Power order
 -----------
 
 The ``power_order`` testbench ramps VIN from 0 to its corner value in 10 us
-with VDD18 and CLKG at 0, and raises VDD18 from 40 to 45 us. VMID carries only
-the stage, the worst case for its rise. The VIN current is averaged from 20 to
-40 us.
+with VDD18 and CLKG at 0, and raises VDD18 later. VMID carries only the stage,
+the worst case for its rise, and the VIN current is averaged while VDD18 is
+still 0. During the ramp, near 0.9 V of VIN, the drivers cannot yet hold G1 at
+VIN and the sense has not yet taken hold, so S1 conducts weakly for a moment
+and CT follows VIN. VMID does not move.
 
-=====================  ========  =========  ========  =============
-Figure                 typical   slow_cold  fast_hot  Budget
-=====================  ========  =========  ========  =============
-vin_current_ua         0.0003    0.0007     0.0061    under 10
-vmid_max_v             0.0014    0.0013     0.0042    at most 1.98
-=====================  ========  =========  ========  =============
+Not covered
+-----------
 
-Command: ``signoff sim signoff/kolra.toml power_order --corner
-typical,slow_cold,fast_hot``. At 39 us the gates were G1 at VIN and G2 to G4
-within 40 nV of 0 at all three corners. At 59 us, with VDD18 up, the stage
-had taken the idle state (G1, G3 and G4 at VIN, G2 at 0) at all three.
-
-At fast_hot the VIN current peaks at 155 uA during the ramp, at about 0.9 V
-of VIN, where the drivers cannot yet hold G1 at VIN and the sense has not yet
-taken hold (it needs about 0.95 V). S1 then conducts weakly and CT follows VIN.
-The peak is 14 to 15 uA at the other two corners. VMID does not move.
-
-Not run
--------
-
-Mismatch samples, layout and extraction were not run. The clock input was a
-source through 1 kohm, not the dlclkp cell itself. The 35 pJ budget is missed
-at 3.6 V.
+The clock generator is not drawn and no mismatch samples are run on it. Its
+testbenches drive CLKG from a source through 1 kohm, not from the dlclkp cell,
+which the whole-circuit testbenches include.

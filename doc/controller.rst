@@ -142,13 +142,8 @@ ripple and its own inverter.
 Power
 -----
 
-============================  ========================  =================================================
-Quantity                      Budget                    Basis
-============================  ========================  =================================================
-controller at no load,        at most 4 uW              about 0.7 uW a flop clocked at 15 MHz and 0.6 uW a
-slowest rate, tt_025C_1v80                              clock gate (kit Liberty, tt), with one flop and the
-                                                        CLK pins of two clock gates at 15 MHz
-============================  ========================  =================================================
+The controller's no-load budget (row ``controller_idle_power``) stands with its basis in the
+datasheet, in the section Design budgets.
 
 The power is taken by the flow from the routed netlist's switching activity in the idle
 testbench, not from a vectorless default. It is reported apart from the analog blocks, and

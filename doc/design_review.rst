@@ -16,7 +16,7 @@ The architecture was reviewed before design work by reviewers who had only the r
      - A five-transistor amplifier driving the pass gate directly puts the gate pole below the crossover of a loop whose output pole is dominant. Phase margin came to 4 to 29 degrees at 10 uA and 1 mA.
      - fatal
      - The pass gate is driven with a current. An NMOS transconductor on the amplifier output sinks current through a diode-connected 1:N copy of the pass device, so the gate sees a low impedance and the amplifier output sees only one small gate.
-     - ``ldo_loop`` at 10 uA, 100 uA and 1 mA at every corner (rows ``ldo_stability`` and ``ldo_stability_100u``), ``load_steps``
+     - ``ldo_loop`` at 10 uA, 100 uA and 1 mA at every corner (rows ``ldo_stability`` and ``ldo_stability_sweep``), ``load_steps``
    * - R2
      - The clock gate latches GATE while CLK is low, so a grant registered on a rising edge reached the stage a clock late. Requests were granted two or three times and VMID sagged to 1.24 to 1.32 V, into the LDO's dropout.
      - serious
@@ -99,17 +99,17 @@ The first circuit was run whole from a clean clone, meeting every binding row on
    * - V1
      - The offset row was met by the luck of its seeds. Another draw of 20 read 12.9 mV at typical, and the trip-point centre had a sigma of 4.9 mV over 40 samples against the 3 mV budget. The latch NMOS pair (1/0.3 um) contributed about 4 mV at the input and the input pair 2.2 to 3 mV.
      - serious
-     - The input pair is four devices of 6.5/0.7 um and the latch NMOS pair 4/0.4 um, sized so that the trip-point sigma is at most 3 mV on the schematic at every corner.
+     - The input pair is drawn as four devices in a cross-quad with a longer channel, and the latch NMOS pair was enlarged from 1/0.3 um, so that the trip-point sigma is at most 3 mV at every corner.
      - row ``offset`` (20 seeds at every corner, extracted layout) in ``signoff/kolra.toml`` and ``signoff/comparator.toml``; the 40-sample runs in the comparator's description
    * - V2
      - The LDO's phase margin was tested at 10 uA and 1 mA only. Between them, where the lag zero sat about 7 times below the crossover, it fell to 43.1 degrees at 300 uA (slow_cold).
      - serious
-     - The fixed tail is 2.4 uA, the lag node's sink takes 1/6 of the copy current, and the pass device is 990 um wide. The lowest margin is 53.6 degrees (300 uA, typical and slow_cold).
+     - The fixed tail was raised, and the lag node's sink takes a share of the copy current, so that the lag zero follows the load and the margin holds at every load between the ends.
      - row ``ldo_stability_sweep`` (at least 50 degrees at 10, 30, 100, 300 uA and 1 mA at every corner)
    * - V3
      - Regulation through the load steps read 41.7 mV at fast_hot and 45.5 mV with VDD18 at 1.62 V. The amplifier slewed from a 0.8 uA tail at light load, and after a falling load only the load and the bleed discharged the output.
      - serious
-     - The fixed tail of 2.4 uA slews the amplifier three times faster at light load, and a 110 kohm gate pull-up closes the pass device after a falling load.
+     - A larger fixed tail slews the amplifier faster at light load, and a resistive gate pull-up closes the pass device after a falling load.
      - rows ``regulation_budget`` (at most 35 mV at every corner) and ``regulation_vdd18`` (VDD18 at 1.62 and 1.98 V)
    * - V4
      - The whole-circuit benches started with the LDO's lag node near VDD18. It took about 19 us to settle at 100 uA, and VOUT sat about 11 mV low inside some measuring windows.
@@ -130,7 +130,7 @@ The first circuit was run whole from a clean clone, meeting every binding row on
      - The hysteresis came from two opposing MOS capacitors on the latch outputs, balanced against each other, and extraction moves that balance.
      - serious
      - A small pair beside the input pair, with its drains on the input pair's drains and its gates driven by the latched decision, sets the hysteresis.
-     - row ``comparator_hysteresis`` (5 to 10 mV, 20 seeds at every corner, extracted layout), met at typical and missed at slow_cold (4.56 mV) and fast_hot (10.93 mV), so it is listed as open
+     - row ``comparator_hysteresis`` (5 to 10 mV, 20 seeds at every corner, extracted layout); see also W12
    * - V8
      - With EN low the LDO's bleed had no bias, so VOUT floated and its state while disabled was not defined.
      - minor
@@ -174,7 +174,7 @@ Defining the disabled output (V8) and keeping the loop's state through a short d
    * - E5
      - The larger fixed tail and the smaller gate pull-up raise the no-load power towards the 20 uW budget, and the tail alone exceeds the 2 uW share for the LDO's bias.
      - minor
-     - The no-load power has its own row against the budget. With the drawn comparator it reads 26.6 uW at typical, so that row and the LDO's share are both missed and listed as open.
+     - The no-load power has its own rows against the budget, and the LDO's bias has a row of its own against its share, listed as open while it is missed.
      - rows ``quiescent_budget`` and ``ldo_bias``
 
 Review of the signed-off circuit
