@@ -104,8 +104,12 @@ xdet4_p off4 G4 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1
 
 * vdd18 sense
 * the pmos gate sits on vdd18, so the pull-up weakens as vdd18 rises and the trip point stays near the nmos threshold at any vin
-xsense_p sense VDD18 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ under 0.5 uA with vdd18 up
-xsense_n sense VDD18 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trips 0.73 to 0.98 V over corners and vin
+* three longest pull-ups in series, since the kit's thick-oxide pfet ends at l 20 um and the sense
+* draws from vin for as long as vdd18 is up
+xsense_p1 sense VDD18 sense_a VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 40 nA with vdd18 up
+xsense_p2 sense_a VDD18 sense_b VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xsense_p1
+xsense_p3 sense_b VDD18 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xsense_p1
+xsense_n sense VDD18 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trips near its threshold
 xpres_n present sense VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on the sense node
 xpres_p present sense VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, as xpres_n
 xabs_n absent present VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives four shifter resets

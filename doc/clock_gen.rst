@@ -59,9 +59,11 @@ VDD18 sense
 While VDD18 is absent, a 1/0.5 um NMOS on the right node of each level
 shifter holds that shifter in the state that turns its switch off (G1 at VIN,
 G2, G3 and G4 at 0). The NMOS is driven by the signal ``absent``, made from a
-0.42/20 um PMOS and a 2/1 um NMOS whose gates are both on VDD18. The PMOS
-weakens as VDD18 rises, so the trip point follows the NMOS threshold and
-hardly moves with VIN. With VDD18 up, the sense draws under 0.5 uA from VIN.
+stack of three 0.42/20 um PMOS and a 2/1 um NMOS whose gates are all on
+VDD18. The PMOS stack weakens as VDD18 rises, so the trip point follows the
+NMOS threshold and hardly moves with VIN. The sense is the clock generator's
+only static draw from VIN while VDD18 is up, so its pull-up is as long as the
+kit's thick-oxide PMOS allows, three times over.
 
 The sense threshold is the VDD18 level at which ``absent`` falls through VIN/2,
 and the idle threshold the level at which G3 and G4 have both risen through
@@ -89,6 +91,15 @@ the worst case for its rise, and the VIN current is averaged while VDD18 is
 still 0. During the ramp, near 0.9 V of VIN, the drivers cannot yet hold G1 at
 VIN and the sense has not yet taken hold, so S1 conducts weakly for a moment
 and CT follows VIN. VMID does not move.
+
+Design failures
+---------------
+
+Static draw of the VDD18 sense
+    With one 0.42/20 um pull-up the sense drew about 0.12 uA from VIN at
+    typical with VDD18 up, most of the stage and drivers' 0.5 uW share of the
+    no-load power. Three such devices in series cut it to about 40 nA, and the
+    trip point moved by under 0.1 V, still well below 1.62 V.
 
 Not covered
 -----------
