@@ -72,7 +72,7 @@ A second review of the architecture, again by reading alone, found the cases bel
    * - S1
      - VIN and VDD18 vary independently, but the corners move them together. The architecture gave the VIN-domain sense of VDD18 no threshold, and a sense that trips at about half of VIN would read 1.62 V as absent at VIN 3.6 V and hold the stage off. The level shifters must also flip with 1.62 V gates against 3.6 V.
      - serious
-     - The sense's pull-up PMOS has its gate on VDD18, so its trip point follows the NMOS threshold and lies between 0.73 and 0.98 V over process, temperature and VIN (``vdd18_sense``). The level shifters were sized for 1.62 V against 3.6 V at the slow and cold corner.
+     - The sense's pull-up PMOS has its gate on VDD18, so its trip point follows the NMOS threshold and stays far below 1.62 V over process, temperature and VIN (``vdd18_sense``). The level shifters were sized for 1.62 V against 3.6 V at the slow and cold corner.
      - rows ``dead_time`` (VIN 3.0 and 3.6 V with VDD18 1.62 and 1.98 V at every corner), ``startup_high_vin_low_vdd18`` and ``startup_low_vin_high_vdd18``
    * - S2
      - With the error amplifier's mirror on VMID, its output follows VMID and the transconductor passes the ripple to the pass gate, which limits rejection at 10 kHz to about 31 dB against the 40 dB row.
