@@ -31,7 +31,7 @@ BENCH_BLOCK = {
     "ldo_ramp": "ldo",
     "ldo_bias": "ldo",
     "ldo_enable": "ldo",
-    "ldo_mismatch": "ldo",
+    "ldo_accuracy": "ldo",
     "ldo": "ldo",
     "logic": "controller",
     "flow": "controller",
