@@ -1,8 +1,8 @@
 .subckt divider VMID VFB VSS
 
-* upper string, 9 of 50 equal units so VFB is 1.2 V at VMID = 1.4634 V
-* 66/0.35 um units of 66.6 kohm, 3.3 Mohm in all for 0.44 uA, 0.7 uW at VIN
-* units match the comparator's four on INN
+* upper string, 9 of 50 units, VFB at 1.2 V for VMID 1.4634 V
+* 66.6 kohm units, the comparator's on INN, 3.3 Mohm in all
+* drawn in one row among the lower units, with two shorted dummies
 xrt1 VMID t1 VSS sky130_fd_pr__res_high_po w=0.35 l=66
 xrt2 t1 t2 VSS sky130_fd_pr__res_high_po w=0.35 l=66
 xrt3 t2 t3 VSS sky130_fd_pr__res_high_po w=0.35 l=66
@@ -56,11 +56,10 @@ xrb39 b38 b39 VSS sky130_fd_pr__res_high_po w=0.35 l=66
 xrb40 b39 b40 VSS sky130_fd_pr__res_high_po w=0.35 l=66
 xrb41 b40 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=66
 
-* upper capacitor, 26 units of 10 x 10 um (0.21 pF each)
-* 22.8 upper to 5 lower would set ctop rtop equal to cbot rbot. the three extra units cancel the
-* comparator input and the strings' 110 fF to substrate, and keep VFB's 6.5 pF near the
-* comparator's copy on its reference input
-* top plates on VFB keep the metal 3 bottom-plate load on VMID and VSS
+* upper capacitor, 26 units of 10 x 10 um
+* 22.8 units would match the time constants of the bare strings, and three more offset the
+* comparator's gates and the strings' capacitance to substrate on VFB
+* top plates on VFB, so the metal 3 plates load VMID and VSS
 xct1 VFB VMID sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xct2 VFB VMID sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xct3 VFB VMID sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -88,7 +87,7 @@ xct24 VFB VMID sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xct25 VFB VMID sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xct26 VFB VMID sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* lower capacitor, 5 units
+* lower capacitor, 5 units, 1 pF against the strings' 60 fF to substrate
 xcb1 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcb2 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcb3 VFB VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
