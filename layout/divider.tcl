@@ -33,8 +33,9 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
-# capacitor units of 10 x 10 um on a pitch of 13.06 by 11.6 um; the
-# generator puts the lower left of its fixed box, one unit, at the cursor
+# capacitor arrays of 10 x 10 um units
+# the generator puts the fixed box of one unit, not the array's corner, at
+# the cursor, so the corner is found from the unit pitch
 set pitchx 13.06
 set pitchy 11.6
 proc mim {name nx ny x0 y0} {
@@ -45,8 +46,7 @@ proc mim {name nx ny x0 y0} {
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 10 l 10 nx $nx ny $ny
 }
 
-# column k's top plate strip and bottom plate strip, on metal 4 from end to
-# end of the column
+# plate strips of column k
 proc topstrip {k} {
     global capx pitchx
     return [expr {$capx + 5.93 + $pitchx * $k - 0.99}]
@@ -59,8 +59,7 @@ proc tab {x y1 y2} {
     rect metal4 $x $y1 [expr {$x + 0.52}] $y2
 }
 
-# resistor row, 50 units and a dummy at each end, in the generator's own
-# guard ring
+# resistor row in its guard ring
 set rx 24.0
 set ry 46.4
 set pitch 0.83
@@ -69,9 +68,9 @@ set ringright [expr {$rx + 21.905}]
 box ${ringleft}um [expr {$ry - 35.645}]um ${ringleft}um [expr {$ry - 35.645}]um
 magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xr w 0.35 l 66 nx 52 viagl 100 viagr 100
 
-# capacitors right of the row, eight units high: the upper capacitor's full
-# columns, then a last column with the lower capacitor in its top five
-# units, one unit empty and two more upper units at the foot
+# capacitor columns
+# the last column holds the lower capacitor at the top, one empty place and
+# two upper units at the foot, since a single row gets no plate strips
 set columns 3
 set capx [expr {$rx + 26.5}]
 set last [expr {$capx + $columns * $pitchx}]
@@ -80,9 +79,7 @@ mim xcta $columns 8 $capx 0.0
 mim xctb 1 2 $last 0.0
 mim xcb 1 5 $last [expr {3 * $pitchy}]
 
-# unit p of the row is generator index p + 1; the upper string's 9 units
-# sit evenly among the 41 lower ones, symmetric about the row's centre
-# but for the middle one, so a gradient along the row nearly cancels
+# interleave, dummies at generator index 0 and 51
 proc unitx {p} {
     global rx pitch
     return [expr {$rx + ($p + 1 - 25.5) * $pitch}]
@@ -93,8 +90,7 @@ for {set p 49} {$p >= 0} {incr p -1} {
     if {[lsearch $upper $p] < 0} { lappend lower $p }
 }
 
-# contacts span 32.945 to 35.05 um from the row's centre: links between
-# units on the inner part, risers to the tracks from the outer part
+# inner and outer parts of the contacts
 proc level {side where} {
     global ry
     set s [expr {$side eq "n" ? 1 : -1}]
@@ -124,7 +120,7 @@ proc link {a b side} {
     }
 }
 
-# unit end to a track on metal 2
+# unit end to a track
 proc riser {p side {to ""}} {
     if {$to eq ""} { set to $side }
     set x [unitx $p]
@@ -152,14 +148,13 @@ for {set k 0} {$k < 8} {incr k} {
     span $side [riser [lindex $upper $k] $side] [riser [lindex $upper [expr {$k + 1}]] $side]
 }
 
-# VFB from units 46 and 49, VMID from unit 3 on a track of its own below
-# the row, both to risers between the row and the capacitors
+# VFB and VMID out to the risers
 set xriser [expr {$rx + 24.0}]
 span n [riser 46 n] $xriser
 riser 49 n
 span vmid [riser 3 s vmid] $xriser
 
-# VSS: unit 0 and both dummies to the guard ring
+# lower string end and dummies to the ring
 set yi [level s inner]
 rect metal1 $ringleft [expr {$yi - 0.15}] [unitx 0] [expr {$yi + 0.15}]
 foreach side {n s} {
@@ -168,8 +163,7 @@ foreach side {n s} {
     rect metal1 [unitx 50] [expr {$y - 0.15}] $ringright [expr {$y + 0.15}]
 }
 
-# top plates to the VFB bus above the capacitors, and through the empty
-# unit from the upper units at the foot of the last column
+# top plates to VFB
 set yvfb [expr {$height + 0.6}]
 rect metal4 $xriser [expr {$yvfb - 0.2}] [expr {[topstrip $columns] + 0.52}] [expr {$yvfb + 0.2}]
 for {set k 0} {$k <= $columns} {incr k} {
@@ -177,14 +171,14 @@ for {set k 0} {$k <= $columns} {incr k} {
 }
 tab [topstrip $columns] [expr {2 * $pitchy - 0.1}] [expr {3 * $pitchy + 0.1}]
 
-# upper bottom plates to the VMID bus below
+# upper bottom plates to VMID
 set yvmid -1.0
 rect metal4 $xriser [expr {$yvmid - 0.2}] [expr {[bottomstrip $columns] + 0.52}] [expr {$yvmid + 0.2}]
 for {set k 0} {$k <= $columns} {incr k} {
     tab [bottomstrip $k] [expr {$yvmid - 0.2}] 0.1
 }
 
-# lower bottom plates to the VSS bus above the VFB bus, down to the ring
+# lower bottom plates to VSS
 set yvss [expr {$height + 1.6}]
 set ydrop [expr {$ry + 34.6}]
 rect metal4 $ringright [expr {$yvss - 0.2}] [expr {[bottomstrip $columns] + 0.52}] [expr {$yvss + 0.2}]
@@ -202,7 +196,7 @@ rect metal3 [expr {$xriser - 0.15}] $yvmid [expr {$xriser + 0.15}] [track vmid]
 via2 $xriser [track vmid]
 via3 $xriser $yvmid
 
-# the three ports only; inner nets carry no labels
+# ports, inner nets unlabelled
 proc pin {net layer x y index} {
     box [expr {$x - 0.1}]um [expr {$y - 0.1}]um [expr {$x + 0.1}]um [expr {$y + 0.1}]um
     label $net c $layer
