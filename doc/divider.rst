@@ -28,14 +28,13 @@ Budgets
 Quantity                 Budget                        Basis
 =======================  ============================  ==============================================
 ratio VFB / VMID         9 / 50 (1.2 / 1.4634)         VMID's lower trip point with VFB at 1.2 V
-string resistance        at least 1.5 Mohm             under 1 uA from VMID at every corner
-                                                       (row ``divider_current``)
 power referred to VIN    1 uW                          the divider's share of the no-load power at
                                                        the slowest sampling rate
 Cbot                     at least 1 pF                 large against the strings' 60 fF to substrate
-ratio at 1 MHz           within 2% of the DC ratio     a grant's step must reach VFB within the
-                                                       clock (row ``divider_tracking``)
 =======================  ============================  ==============================================
+
+The string current and the ratio at 1 MHz have rows of their own (``divider_current`` and
+``divider_tracking``), whose limits and bases stand in the datasheet's design budgets.
 
 Ports
 -----
