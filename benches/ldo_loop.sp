@@ -14,13 +14,12 @@ ren vdd18 en 1k
 xdut vmid vref vdd18 en vout 0 ldo
 bload vout 0 i={iload}*min(1,max(v(vout),0)/0.1)
 
-* the loop is broken at the block's sense line. its resistor is opened and a voltage source
-* is placed from vout to the amplifier's gate, whose impedance is far above that of vout
+* the loop is broken at the block's sense line by a source from vout to the amplifier's gate,
+* whose impedance is far above that of vout. the sense resistors stay in place, since a resistor
+* across an ideal source draws its current from the source alone
 vinj xdut.fb vout dc 0 ac 1
 
 .control
-alter r.xdut.xrs.rbody resistance=1e15
-alter r.xdut.xrs.rhead resistance=1e15
 save vout xdut.fb
 ac dec 40 1 1G
 let loop = -v(vout)/v(xdut.fb)
