@@ -26,11 +26,11 @@ xaop ao enb ea VDD18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 
 * gain step above the lag zero
 * the lag diode can only source, so z recovers from above through its sinks alone
-xcz1 ea z sky130_fd_pr__cap_mim_m3_1 w=27 l=13.5 $ 1.46 pF in two units, zero follows the load current
-xcz2 ea z sky130_fd_pr__cap_mim_m3_1 w=27 l=13.5
+xcz1 ea z sky130_fd_pr__cap_mim_m3_1 w=27 l=15.5 $ 1.7 pF in two units, zero follows the load current
+xcz2 ea z sky130_fd_pr__cap_mim_m3_1 w=27 l=15.5
 xz z z VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/gm sets the gain of about 3 above the zero
 xz0 z nref VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3.7 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 40 na, lag sink scaled with xcz, kept while en is low
-xz1 zk nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2/15 of the copy current, margin at 300 uA
+xz1 zk nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=6 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 0.16 of the copy current, margin at 10 uA and 300 uA
 
 * bias
 * the reference runs whenever vdd18 is up, so the amplifier and the lag node stay biased

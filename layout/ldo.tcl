@@ -64,7 +64,7 @@ set rows {
     r2 mos VSS {
         0.6 xz0 nfet_01v8 0.42 3.7 1 {z VSS} {nref}
         0.6 xzsen nfet_01v8 1 0.15 1 {z zk} {EN}
-        0.6 xz1 nfet_01v8 1 6 1 {zk VSS} {nb}
+        0.6 xz1 nfet_01v8 1.2 6 1 {zk VSS} {nb}
         0.6 xaon nfet_01v8 1 0.15 1 {ao ea} {EN}
         0.6 xeaoff nfet_01v8 1 0.15 1 {ea eak} {enb}
         0.6 xeasink nfet_01v8 0.5 4 1 {eak VSS} {nref}
@@ -83,7 +83,7 @@ set rows {
         1.5 xload pfet_01v8_lvt 2 4 10 {VDD18 VDD18 d1 VDD18 ao VDD18 ao VDD18 d1 VDD18 VDD18} {VDD18 d1 d1 d1 d1 d1 d1 d1 d1 VDD18}
     }
     r5 mim VSS {
-        0.6 xcz 27 13.5 1 2 ea z
+        0.6 xcz 27 15.5 1 2 ea z
     }
     r6 mos VMID {
         0.6 xpass1 pfet_01v8_lvt 2.5 0.75 56 pass {}
@@ -266,7 +266,8 @@ for {set c 0} {$c <= $channels} {incr c} {
         foreach net [lsort [dict keys [dict get $nets($c) $group]]] {
             set tw [trackwidth $net]
             if {$previous ne ""} {
-                set y [expr {$y + max(0.5, [trackwidth $previous] / 2.0 + 0.3 + $tw / 2.0)}]
+                set clear [expr {[lsearch {ea z ao d1} $net] >= 0 || [lsearch {ea z ao d1} $previous] >= 0 ? 1.0 : 0.3}]
+                set y [expr {$y + max(0.5, [trackwidth $previous] / 2.0 + $clear + $tw / 2.0)}]
             }
             set track($c,$group,$net) $y
             lappend tracks $c $group $net
@@ -449,10 +450,10 @@ proc riserwidth {net} {
 }
 set xr -3.0
 set previous ""
-set quiet {ea z pg}
+set quiet {ea z ao d1 pg}
 foreach net [lsort -unique -command {apply {{a b} {
-        set ia [lsearch {ea z pg} $a]
-        set ib [lsearch {ea z pg} $b]
+        set ia [lsearch {ea z ao d1 pg} $a]
+        set ib [lsearch {ea z ao d1 pg} $b]
         if {$ia < 0} { set ia 99 }
         if {$ib < 0} { set ib 99 }
         if {$ia != $ib} { return [expr {$ia - $ib}] }
