@@ -27,14 +27,15 @@ xaop ao enb ea VDD18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 * gain step above the lag zero
 * the lag diode can only source, so z recovers from above through its sinks alone
 xcz1 ea z sky130_fd_pr__cap_mim_m3_1 w=27 l=15.5 $ 1.7 pF in two units, zero follows the load current
-xcz2 ea z sky130_fd_pr__cap_mim_m3_1 w=27 l=15.5
+xcz2 ea z sky130_fd_pr__cap_mim_m3_1 w=27 l=15.5 $ second unit
 xz z z VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/gm sets the gain of about 3 above the zero
-xz0 z nref VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3.7 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 40 na, lag sink scaled with xcz, kept while en is low
+xz0 z nref VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3.7 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 40 nA lag sink, kept while EN is low
 xz1 zk nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=6 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 0.16 of the copy current, margin at 10 uA and 300 uA
 
 * bias
 * the reference runs whenever vdd18 is up, so the amplifier and the lag node stay biased
 * while en is low
+* 40 units of 125 um as drawn
 xrbias1 VDD18 rbias1 VSS sky130_fd_pr__res_high_po w=0.35 l=125 $ 5 Mohm, about 0.25 uA
 xrbias2 rbias1 rbias2 VSS sky130_fd_pr__res_high_po w=0.35 l=125
 xrbias3 rbias2 rbias3 VSS sky130_fd_pr__res_high_po w=0.35 l=125
@@ -75,12 +76,13 @@ xrbias37 rbias36 rbias37 VSS sky130_fd_pr__res_high_po w=0.35 l=125
 xrbias38 rbias37 rbias38 VSS sky130_fd_pr__res_high_po w=0.35 l=125
 xrbias39 rbias38 rbias39 VSS sky130_fd_pr__res_high_po w=0.35 l=125
 xrbias40 rbias39 nref VSS sky130_fd_pr__res_high_po w=0.35 l=125
-xref nref nref VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit for the nref mirrors at 0.25 ua
+xref nref nref VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit for the nref mirrors at 0.25 uA
 xadapt nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=2 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ wider with the copy, so the nb mirrors keep their currents
 
 * output bleed and tail bias
 * the bleed runs from the regulated output into a diode that sets most of the fixed tail, so
 * the tail does not follow vdd18 and the bleed costs no current of its own
+* 26 units of 125 um as drawn
 xbleed1 VOUT bleed1 VSS sky130_fd_pr__res_high_po w=0.35 l=125 $ 3.25 Mohm, 0.2 uA, ends a start-up overshoot at no load
 xbleed2 bleed1 bleed2 VSS sky130_fd_pr__res_high_po w=0.35 l=125
 xbleed3 bleed2 bleed3 VSS sky130_fd_pr__res_high_po w=0.35 l=125
@@ -114,12 +116,13 @@ xtail2 tail nout VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 nf=5 ad=1.74 as=1.74 p
 * a 1/33 copy of the pass device held off copies its leakage and twice that is drawn from vout, so
 * an unloaded output stays regulated at fast_hot while this bleed is negligible at typical
 xleak leak VMID VMID VMID sky130_fd_pr__pfet_01v8_lvt w=20 l=0.75 nf=8 ad=2.9 as=3.63 pd=2.32 ps=2.9 $ 1/33 of the pass width in its fingers, held off
-xleakd leak leak VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xleakd leak leak VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode for the leakage copy
 xleakout VOUT leak VSS VSS sky130_fd_pr__nfet_01v8 w=66 l=2 nf=6 ad=12.76 as=9.57 pd=24.64 ps=16.74 $ 66 x the copy, twice the pass leakage
 
 * gate pull-up
 * a resistor from vmid to the pass gate closes the gate quickly at light load and lifts the gate
 * pole there, where the diode alone carries too little current
+* four units of 81.75 um as drawn
 xpu1 VMID pullup1 VSS sky130_fd_pr__res_high_po w=0.35 l=81.75 $ 300 kohm, about 0.6 uA at no load, margin at 10 uA
 xpu2 pullup1 pullup2 VSS sky130_fd_pr__res_high_po w=0.35 l=81.75
 xpu3 pullup2 pullup3 VSS sky130_fd_pr__res_high_po w=0.35 l=81.75
@@ -130,26 +133,28 @@ xpu4 pullup3 pg VSS sky130_fd_pr__res_high_po w=0.35 l=81.75
 * is pulled to vss
 xoff pg EN VMID VMID sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up only, off with en above vmid
 xenb_n enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
-xenb_p enb EN VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xenb_p enb EN VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 
 * slow reset of the lag capacitor
-* while en is low ea sinks 35 na and z keeps only its fixed sink, so after a long disable the
+* while en is low ea sinks 35 nA and z keeps only its fixed sink, so after a long disable the
 * capacitor holds ea low, and the next enable is slewed through it instead of overdriving the
 * pass device
 xzsen z EN zk VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch only
 xeaoff ea enb eak VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch only
-xeasink eak nref VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 35 na, 1/64 of the reference
+xeasink eak nref VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 35 nA, 1/64 of the reference
 
 * output pull-down
-xoutoff VOUT enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 20 kohm, holds vout under 50 mv against pass leakage
+xoutoff VOUT enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 20 kohm, holds VOUT under 50 mV against pass leakage
 
 * reference filter and sense line
-* the loop bench opens xrs to break the loop at the amplifier's gate, so keep it as the only path
-* from vout to fb
+* the loop testbench drives fb from vout with a source across the sense line, so keep the line as
+* the only path from vout to fb
+* four units of 135 um as drawn
 xrf1 VREF filter1 VSS sky130_fd_pr__res_high_po w=0.35 l=135 $ 0.5 Mohm
 xrf2 filter1 filter2 VSS sky130_fd_pr__res_high_po w=0.35 l=135
 xrf3 filter2 filter3 VSS sky130_fd_pr__res_high_po w=0.35 l=135
 xrf4 filter3 vrf VSS sky130_fd_pr__res_high_po w=0.35 l=135
+* six units of 28.6 um as drawn
 xcf1 vrf VSS sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6 $ 9.8 pF in six units, 30 kHz corner
 xcf2 vrf VSS sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
 xcf3 vrf VSS sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
@@ -157,7 +162,7 @@ xcf4 vrf VSS sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
 xcf5 vrf VSS sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
 xcf6 vrf VSS sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
 xrs1 VOUT sense VSS sky130_fd_pr__res_high_po w=0.35 l=1 $ short sense line
-xrs2 sense fb VSS sky130_fd_pr__res_high_po w=0.35 l=1
+xrs2 sense fb VSS sky130_fd_pr__res_high_po w=0.35 l=1 $ second unit
 
 * output capacitor
 xcout VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=550 $ 1 nF, the drawn array of 22 x 25 units

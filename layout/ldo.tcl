@@ -33,13 +33,12 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
-# rows from the bottom up. every row sends its drains, sources, plate and
-# resistor ends down to the channel below it, and its gates and resistor
-# tap rings up to the channel above it.
-#   res: gap, name, unit length, units (even), first end, last end
-#   mos: gap, name, device, finger width, l, fingers, nets of the
-#        diffusion strips from the left, nets of the gates from the left
-#   mim: gap, name, w, l, columns, rows, top plate, bottom plate
+# rows from the bottom up, each item after its gap to the left
+#   res: name, unit length, units (even), first end, last end
+#   mos: name, device, finger width, l, fingers, strip nets, gate nets
+#   mim: name, w, l, columns, rows, top plate, bottom plate
+# drains, sources, plates and resistor ends go down to the channel below
+# the row, gates and resistor tap rings up to the channel above
 set rows {
     r0 res VSS {
         0 xrbias 125 40 VDD18 nref
@@ -147,8 +146,7 @@ foreach {row kind bulk items} $rows {
 }
 set rows $expanded
 
-# device geometry of the kit generator: edge past the outer strips, half
-# height past the finger, diffusion shift and gate pad height
+# generator geometry: edge, half height, diffusion shift, gate pad
 proc family {type} {
     switch -glob $type {
         nfet_g5* { return {0.67 0.81 0.155 0.12} }
@@ -157,8 +155,7 @@ proc family {type} {
     }
 }
 
-# connections: channel, group (up or down), net, x, y relative to the row,
-# row and metal
+# connections to the channels
 set links {}
 proc link {channel group net x yrel row metal} {
     global links nets
@@ -246,7 +243,8 @@ foreach {row kind bulk items} $rows {
 set channels $number
 
 # tracks: the up group at the bottom of each channel, the down group above,
-# so stubs from the two rows never overlap
+# so stubs from the two rows never overlap; quiet nets keep more room
+set quiet {ea z ao d1 pg}
 proc trackwidth {net} {
     switch $net {
         VOUT - VMID { return 0.8 }
@@ -266,7 +264,7 @@ for {set c 0} {$c <= $channels} {incr c} {
         foreach net [lsort [dict keys [dict get $nets($c) $group]]] {
             set tw [trackwidth $net]
             if {$previous ne ""} {
-                set clear [expr {[lsearch {ea z ao d1} $net] >= 0 || [lsearch {ea z ao d1} $previous] >= 0 ? 1.0 : 0.3}]
+                set clear [expr {[lsearch $quiet $net] >= 0 || [lsearch $quiet $previous] >= 0 ? 1.0 : 0.3}]
                 set y [expr {$y + max(0.5, [trackwidth $previous] / 2.0 + $clear + $tw / 2.0)}]
             }
             set track($c,$group,$net) $y
@@ -284,7 +282,7 @@ for {set c 0} {$c <= $channels} {incr c} {
 }
 set core_top $cursor
 
-# pass fingers and copies, tail mirrors, amplifier and switches
+# transistors
 foreach {row kind bulk items} $rows {
     if {$kind ne "mos"} { continue }
     set left 1e9
@@ -332,8 +330,8 @@ foreach {row kind bulk items} $rows {
 }
 if {[llength $run]} { rect nwell {*}[lrange $run 1 end] }
 
-# resistors in series with both ends at the bottom; the units of a chain
-# share their tap rings, strapped at the first unit
+# resistor chains; only the first unit's ring is contacted, since the
+# contacts of neighbouring rings would sit too close
 foreach name [array names chain] {
     lassign $chain($name) length units first last row
     set ybase $base($row)
@@ -388,7 +386,7 @@ foreach {row kind bulk items} $rows {
     }
 }
 
-# stubs from the devices to their tracks
+# stubs
 proc stubend {row where} {
     global base dev chain
     lassign $where what name
@@ -437,8 +435,8 @@ foreach item $links {
     lappend span($c,$group,$net) $x
 }
 
-# risers on metal 3 to the left of the rows, one for each net on more than
-# one track
+# risers left of the rows; the amplifier, lag and gate nets come first
+# and keep their distance, since their wiring capacitance costs phase margin
 array set count {}
 foreach {c group net} $tracks { incr count($net) }
 proc riserwidth {net} {
@@ -450,10 +448,10 @@ proc riserwidth {net} {
 }
 set xr -3.0
 set previous ""
-set quiet {ea z ao d1 pg}
 foreach net [lsort -unique -command {apply {{a b} {
-        set ia [lsearch {ea z ao d1 pg} $a]
-        set ib [lsearch {ea z ao d1 pg} $b]
+        global quiet
+        set ia [lsearch $quiet $a]
+        set ib [lsearch $quiet $b]
         if {$ia < 0} { set ia 99 }
         if {$ib < 0} { set ib 99 }
         if {$ia != $ib} { return [expr {$ia - $ib}] }
@@ -498,9 +496,7 @@ foreach {c group net} $tracks {
     rect metal2 [expr {[lindex $xs 0] - $pad}] [expr {$ty - $tw}] [expr {[lindex $xs end] + $pad}] [expr {$ty + $tw}]
 }
 
-# output capacitor, 22 x 25 units of 30 x 30 um to the left of the risers;
-# VOUT leaves its top plate bar below the array and VSS its bottom plate bar
-# above, each on metal 4 over its own riser
+# output capacitor, 22 x 25 units of 30 um, joined to its risers on metal 4
 set cw 30.0
 set cnx 22
 set cny 25
