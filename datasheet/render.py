@@ -283,15 +283,15 @@ def pending(path):
 
 
 def mim_area(path):
-    """Drawn MIM area of a netlist in um2, from each cap_mim_m3_1 unit's w and l."""
+    """Drawn MIM area of a netlist in um2, from each cap_mim_m3_1 line's w, l and m."""
     area = 0.0
     for line in logical_lines(path):
         if line[0].lower() != "x" or MIM not in line.split():
             continue
-        sizes = dict(re.findall(r"\b([wl])\s*=\s*([0-9.eE+-]+)", line))
-        if set(sizes) != {"w", "l"}:
+        sizes = dict(re.findall(r"\b([wlm])\s*=\s*([0-9.eE+-]+)", line))
+        if not {"w", "l"} <= set(sizes):
             raise ValueError(f"MIM unit without w and l: {line}")
-        area += float(sizes["w"]) * float(sizes["l"])
+        area += float(sizes["w"]) * float(sizes["l"]) * float(sizes.get("m", 1))
     return area
 
 

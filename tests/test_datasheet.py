@@ -183,7 +183,7 @@ def test_readme_table():
 
 
 def test_mim_area():
-    assert render.mim_area(CASES / "mim.sp") == pytest.approx(700)
+    assert render.mim_area(CASES / "mim.sp") == pytest.approx(1000)
 
 
 def test_mim_without_length_fails():

@@ -73,9 +73,8 @@ while k < length(frequency)
   let k = k + 1
 end
 
-* loop gain, broken at the sense line as in the loop testbench
-alter r.xdut.xrs.rbody resistance=1e15
-alter r.xdut.xrs.rhead resistance=1e15
+* loop gain, broken at the sense line as in the loop testbench. the sense resistor stays in
+* place, since across the ideal source it draws its current from the source alone
 alter @vstage[acmag] = 0
 alter @vinj[acmag] = 1
 ac dec 10 1 1G
