@@ -25,6 +25,13 @@ layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
 $(BUILD)/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $<
 
+# the LDO's pass array is hundreds of fingers, so its simulation netlist merges them (signoff checks it against the schematic)
+layout: $(BUILD)/layout/ldo.spice
+
+$(BUILD)/layout/%.spice: $(BUILD)/layout/%.gds layout/extract.tcl layout/simulation_netlist.py
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/extract.tcl $*
+	python3 layout/simulation_netlist.py $(BUILD)/layout/$*.extract/merged.spice $@
+
 # what a chip team takes: build/extracted/BLOCK.spice and the LVS report build/lvs/BLOCK/cells/BLOCK/netgen.out
 extract: layout
 	@for block in $(DRAWN); do \

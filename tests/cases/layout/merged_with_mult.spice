@@ -1,0 +1,3 @@
+.subckt test A B C VSS
+X0 A C B B sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.75 M=4 mult=4
+.ends
