@@ -22,6 +22,7 @@ proc via1 {x y} {
 }
 
 proc via2 {x y} {
+    lappend ::pads $x $y
     rect metal2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     rect via2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
@@ -50,6 +51,8 @@ proc mirror {net} {
 # second track of the same net, and X tracks carry a net across the axis
 # between supply tracks, so that both crossings see the same neighbours
 set pitch 0.5
+set pads {}
+set taps {}
 set channels {
     c0 {VSS Xdn Xdp VSS.s dn tail}
     c1 {reference VSS XINP Xreference VSS.s tail dp}
@@ -69,7 +72,8 @@ proc net {track} {
 }
 
 # rows from the bottom up: kind, then pairs from the axis outward
-# (left name, right name, w, l, inner, outer, gate); "-" marks a dummy
+# (left name, right name, w, l, inner, outer, gate); an inner "-" makes both
+# devices dummies, a right name "-" a dummy opposite an unpaired device
 set rows {
     r1 nfet {
         xm2b xm1b 6.5 1 tail dn reference
@@ -84,32 +88,34 @@ set rows {
         xm3 xm4 4 0.4 dp op on
         dl3 dr3 4 0.4 - - -
         xmh1 xmh2 0.42 2.95 dp tail y
+        dl4 dr4 0.42 2.95 - - -
     }
     r4 pfet {
         xm5 xm6 1 0.3 op VDD18 on
         xmr1 xmr2 0.5 0.15 op VDD18 ckl
         xmr3 xmr4 0.5 0.15 dp VDD18 ckl
+        dl5 dr5 0.5 0.15 - - -
     }
     r5 nfet {
         xmip xmin 0.64 0.15 opb VSS op
         xmy1n xmx1n 0.84 0.15 y VSS opb.g
         xmy2n xmx2n 0.42 0.15 y VSS x
+        dl6 dr6 0.42 0.15 - - -
     }
     r6 pfet {
         xmipp xminp 2 0.15 opb VDD18 op
         xmxp xmyp 2.52 0.15 x VDD18 op
         xmy2p xmx2p 0.42 0.15 y VDD18 x
+        dl7 dr7 0.42 0.15 - - -
     }
-}
-
-# clock buffer and output driver, not mirrored (x, name, w, l, left, right, gate)
-set r7 {
-    -5.0 xmon 0.84 0.15 VSS OUT x.g
-    3.6 xmbn 1 0.15 VSS ckl CLK
-}
-set r8 {
-    -5.0 xmop 1.68 0.15 VDD18 OUT x
-    3.6 xmbp 6 0.15 VDD18 ckl CLK
+    r7 nfet {
+        xmbna xmbnb 0.5 0.15 ckl VSS CLK
+        xmon - 0.84 0.15 OUT VSS x.g
+    }
+    r8 pfet {
+        xmbpa xmbpb 3 0.15 ckl VDD18 CLK
+        xmop - 1.68 0.15 OUT VDD18 x
+    }
 }
 
 proc height {type w} {
@@ -179,7 +185,25 @@ proc tie {name} {
 proc strap {name side track} {
     global dev y
     set x [expr {$dev($name,cx) + ($side eq "left" ? -1 : 1) * $dev($name,edge)}]
-    rect metal1 [expr {$x - 0.115}] [expr {$y($track) - 0.16}] [expr {$x + 0.115}] [expr {$dev($name,cy) - $dev($name,w) / 2.0}]
+    strip $x $dev($name,cy) $dev($name,w) $track
+}
+
+# ring strip on the side clear of the via2 pads near its track, checked once the risers are drawn
+proc clear {x track} {
+    global y pads
+    foreach {px py} $pads {
+        if {abs($px - $x) < 0.56 && abs($py - $y($track)) < 0.56} { return 0 }
+    }
+    return 1
+}
+
+proc tap {name side track} {
+    lappend ::taps $name $side $track
+}
+
+proc strip {x cy w track} {
+    global y
+    rect metal1 [expr {$x - 0.115}] [expr {$y($track) - 0.16}] [expr {$x + 0.115}] [expr {$cy - $w / 2.0}]
     via1 $x $y($track)
     reach $track $x
 }
@@ -200,14 +224,9 @@ foreach {channel tracks} $channels {
     incr index
     set rowname r$index
     set tallest 0.0
-    if {$index <= 6} {
+    if {[lsearch $rows $rowname] >= 0} {
         set kind [lindex $rows [expr {[lsearch $rows $rowname] + 1}]]
         foreach {left right w l inner outer gate} [lindex $rows [expr {[lsearch $rows $rowname] + 2}]] {
-            set tallest [expr {max($tallest, [height $kind $w])}]
-        }
-    } elseif {$index <= 8} {
-        set kind [expr {$index == 7 ? "nfet" : "pfet"}]
-        foreach {cx name w l left right gate} [set r$index] {
             set tallest [expr {max($tallest, [height $kind $w])}]
         }
     }
@@ -215,7 +234,7 @@ foreach {channel tracks} $channels {
     set cursor [expr {$cursor + 2 * $tallest + 0.6}]
 }
 
-# mirrored rows
+# mirrored rows, every tap ring strapped, dummies on the side towards the axis
 set halfwidth 0.0
 set number 0
 foreach {rowname kind pairs} $rows {
@@ -223,54 +242,42 @@ foreach {rowname kind pairs} $rows {
     set below c[expr {$number - 1}]
     set above c$number
     set cy $rowy($rowname)
+    set supply [expr {$kind eq "nfet" ? "VSS" : "VDD18"}]
     set x [expr {$gap / 2.0}]
-    set outermost {}
+    set tallest 0.0
     foreach {left right w l inner outer gate} $pairs {
         set cx [expr {$x + $l / 2.0 + 0.715}]
+        if {$right eq "-"} { set right d$left }
         device $left $kind $w $l [expr {-$cx}] $cy
         device $right $kind $w $l $cx $cy
         set x [expr {$cx + $l / 2.0 + 0.715 + $gap}]
-        set outermost [list $left $right]
+        set tallest [expr {max($tallest, [height $kind $w])}]
         if {$inner eq "-"} {
+            tap $left right $below.$supply
+            tap $right left $below.$supply
             tie $left
             tie $right
             continue
         }
+        tap $left left $below.$supply
+        tap $right right $below.$supply
         down $left right $below.$inner
         down $left left $below.$outer
+        up $left $above.$gate
+        if {$right eq "d$left"} {
+            tie $right
+            continue
+        }
         down $right left $below.$inner
         down $right right $below.$outer
-        up $left $above.$gate
         up $right $above.$gate
     }
     set halfwidth [expr {max($halfwidth, $x)}]
     if {$kind eq "pfet"} {
-        rect nwell [expr {-$x - 0.3}] [expr {$cy - 2.2}] [expr {$x + 0.3}] [expr {$cy + 2.2}]
-    }
-    set supply [expr {$kind eq "nfet" ? "VSS" : "VDD18"}]
-    if {[lsearch [dict get $channels $below] $supply] >= 0} {
-        strap [lindex $outermost 0] left $below.$supply
-        strap [lindex $outermost 1] right $below.$supply
+        set half [expr {max(2.2, $tallest + 0.3)}]
+        rect nwell [expr {-$x - 0.3}] [expr {$cy - $half}] [expr {$x + 0.3}] [expr {$cy + $half}]
     }
 }
-
-# clock buffer and output driver
-foreach {rowname kind list below above} {r7 nfet r7 c6 c7 r8 pfet r8 c7 c8} {
-    set xs {}
-    foreach {cx name w l left right gate} [set $list] {
-        device $name $kind $w $l $cx $rowy($rowname)
-        down $name left $below.$left
-        down $name right $below.$right
-        up $name $above.$gate
-        lappend xs $cx
-    }
-    if {$kind eq "pfet"} {
-        set half [expr {[height pfet 6] + 0.3}]
-        rect nwell -6.4 [expr {$rowy($rowname) - $half}] 5.0 [expr {$rowy($rowname) + $half}]
-    }
-}
-strap xmon left c6.VSS
-strap xmop left c7.VDD18
 
 # risers on m3 in a zone outside the devices, each mirrored on the right
 proc zone {i} {
@@ -337,10 +344,10 @@ cross y c5.y c5.x c5 -8.5 9.4
 # latch clock on the axis
 riser 0.0 {c3.ckl c4.ckl c6.ckl c7.ckl}
 
-# output driver gate and clock buffer nets
+# output driver gate, clock and output
 riser -9.4 {c6.x c7.x.g c8.x}
-riser -6.5 {c7.CLK c8.CLK}
-riser 5.2 {c6.OUT c7.OUT}
+pair 2.3 {c7.CLK c8.CLK}
+riser -4.7 {c6.OUT c7.OUT}
 
 # supply spines
 pair [expr {-[zone 3]}] {c0.VSS c0.VSS.s c1.VSS c1.VSS.s c2.VSS c4.VSS c6.VSS}
@@ -398,6 +405,18 @@ via1 $res(xri4) $rtop
 rect metal2 [expr {$res(xri4) - 0.1}] $rtop [expr {$res(xri4) + 0.1}] $ylink
 rect metal2 $xref [expr {$ylink - 0.1}] [expr {$res(xri4) + 0.1}] [expr {$ylink + 0.1}]
 
+# tap straps, on the other side of the ring where a riser stands close
+foreach {name side track} $taps {
+    global dev
+    set other [expr {$side eq "left" ? "right" : "left"}]
+    foreach trial [list $side $other] {
+        set x [expr {$dev($name,cx) + ($trial eq "left" ? -1 : 1) * $dev($name,edge)}]
+        if {[clear $x $track]} { break }
+    }
+    if {![clear $x $track]} { error "no clear side for the tap strap of $name" }
+    strap $name $trial $track
+}
+
 # tracks
 foreach {channel tracks} $channels {
     foreach track $tracks {
@@ -421,24 +440,41 @@ foreach {channel tracks} $channels {
     }
 }
 
-# ports and the latch nets that the testbenches force
+# substrate guard ring around the block, strapped to VSS on both sides
+select top cell
+lassign [lmap v [box values] {magic::i2u $v}] west south east north
+set margin 1.5
+set ring [list [expr {$west - $margin}] [expr {$south - $margin}] [expr {$east + $margin}] [expr {$north + $margin}]]
+lassign $ring west south east north
+box ${west}um ${south}um ${east}um ${north}um
+sky130::subconn_guard_draw
+foreach {x1 y1 x2 y2} [list $west $south $east $south $west $north $east $north \
+        $west $south $west $north $east $south $east $north] {
+    rect metal1 [expr {$x1 - 0.145}] [expr {$y1 - 0.145}] [expr {$x2 + 0.145}] [expr {$y2 + 0.145}]
+}
+rect mcon [expr {$west + 0.3}] [expr {$south - 0.085}] [expr {$east - 0.3}] [expr {$south + 0.085}]
+rect mcon [expr {$west + 0.3}] [expr {$north - 0.085}] [expr {$east - 0.3}] [expr {$north + 0.085}]
+rect mcon [expr {$west - 0.085}] [expr {$south + 0.3}] [expr {$west + 0.085}] [expr {$north - 0.3}]
+rect mcon [expr {$east - 0.085}] [expr {$south + 0.3}] [expr {$east + 0.085}] [expr {$north - 0.3}]
+foreach track {c0.VSS c6.VSS} {
+    rect metal2 $west [expr {$y($track) - 0.1}] $east [expr {$y($track) + 0.1}]
+    via1 $west $y($track)
+    via1 $east $y($track)
+}
+
+# the six ports; x and y stay plain labels, inner nets that the testbenches force
 proc pin {net x yp} {
     box [expr {$x - 0.1}]um [expr {$yp - 0.1}]um [expr {$x + 0.1}]um [expr {$yp + 0.1}]um
     label $net c metal2
 }
-pin CLK -6.5 $y(c8.CLK)
-pin INP [zone 0] $y(c2.INP)
-pin OUT 5.2 $y(c7.OUT)
-pin VDD18 [zone 4] $y(c7.VDD18)
-pin VSS [zone 3] $y(c6.VSS)
 pin x -9.4 $y(c5.x)
 pin y 9.4 $y(c5.x)
-pin INN $res(xri1) $rtop
 set index 0
-foreach port {CLK INP INN OUT VDD18 VSS} {
+foreach {port x yp} [list CLK 0.0 $y(c8.CLK) INP [zone 0] $y(c2.INP) INN $res(xri1) $rtop \
+        OUT -4.7 $y(c7.OUT) VDD18 [zone 4] $y(c7.VDD18) VSS [zone 3] $y(c6.VSS)] {
     incr index
-    select top cell
-    port $port makeall $index
+    pin $port $x $yp
+    port make $index
 }
 
 select top cell
