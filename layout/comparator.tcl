@@ -49,17 +49,18 @@ proc mirror {net} {
 # channels from the bottom up, one m2 track per entry; a track named by a
 # left-side net carries its partner on the right, a name with a suffix is a
 # second track of the same net, and X tracks carry a net across the axis
-# between supply tracks, so that both crossings see the same neighbours
+# between supply tracks that land no stubs, so that both crossings see the
+# same neighbours
 set pitch 0.5
 set pads {}
 set taps {}
 set channels {
-    c0 {VSS Xdn Xdp VSS.s dn tail}
+    c0 {VSS VSS.t Xdn Xdp VSS.s dn tail}
     c1 {reference VSS XINP Xreference VSS.s tail dp}
     c2 {INP VSS tail dp op}
-    c3 {ckl on y VDD18.s Xop Xon VDD18 op dp}
+    c3 {ckl on y VDD18 VDD18.t Xop Xon VDD18.s op dp}
     c4 {on ckl opb VSS y}
-    c5 {op opb.g x VDD18.s Xy Xx VDD18 opb y}
+    c5 {op opb.g x VDD18 VDD18.t Xy Xx VDD18.s opb y}
     c6 {op x ckl VSS OUT}
     c7 {CLK x.g VDD18 ckl OUT}
     c8 {CLK x}
@@ -197,8 +198,8 @@ proc clear {x track} {
     return 1
 }
 
-proc tap {name side track} {
-    lappend ::taps $name $side $track
+proc tap {left right side track} {
+    lappend ::taps $left $right $side $track
 }
 
 proc strip {x cy w track} {
@@ -253,14 +254,12 @@ foreach {rowname kind pairs} $rows {
         set x [expr {$cx + $l / 2.0 + 0.715 + $gap}]
         set tallest [expr {max($tallest, [height $kind $w])}]
         if {$inner eq "-"} {
-            tap $left right $below.$supply
-            tap $right left $below.$supply
+            tap $left $right right $below.$supply
             tie $left
             tie $right
             continue
         }
-        tap $left left $below.$supply
-        tap $right right $below.$supply
+        tap $left $right left $below.$supply
         down $left right $below.$inner
         down $left left $below.$outer
         up $left $above.$gate
@@ -350,8 +349,8 @@ pair 2.3 {c7.CLK c8.CLK}
 riser -4.7 {c6.OUT c7.OUT}
 
 # supply spines
-pair [expr {-[zone 3]}] {c0.VSS c0.VSS.s c1.VSS c1.VSS.s c2.VSS c4.VSS c6.VSS}
-pair [expr {-[zone 4]}] {c3.VDD18 c3.VDD18.s c5.VDD18 c5.VDD18.s c7.VDD18}
+pair [expr {-[zone 3]}] {c0.VSS c0.VSS.t c0.VSS.s c1.VSS c1.VSS.s c2.VSS c4.VSS c6.VSS}
+pair [expr {-[zone 4]}] {c3.VDD18 c3.VDD18.t c3.VDD18.s c5.VDD18 c5.VDD18.t c5.VDD18.s c7.VDD18}
 
 # kickback capacitor below the channels, 6 x 5 units of 10 x 10 um, with the
 # top plate tab of its second column under the reference riser
@@ -405,16 +404,22 @@ via1 $res(xri4) $rtop
 rect metal2 [expr {$res(xri4) - 0.1}] $rtop [expr {$res(xri4) + 0.1}] $ylink
 rect metal2 $xref [expr {$ylink - 0.1}] [expr {$res(xri4) + 0.1}] [expr {$ylink + 0.1}]
 
-# tap straps, on the other side of the ring where a riser stands close
-foreach {name side track} $taps {
-    global dev
+# tap straps, both of a pair on their other sides where a riser stands close to either
+foreach {left right side track} $taps {
     set other [expr {$side eq "left" ? "right" : "left"}]
     foreach trial [list $side $other] {
-        set x [expr {$dev($name,cx) + ($trial eq "left" ? -1 : 1) * $dev($name,edge)}]
-        if {[clear $x $track]} { break }
+        set mirrored [expr {$trial eq "left" ? "right" : "left"}]
+        set ok 1
+        foreach {name edge} [list $left $trial $right $mirrored] {
+            set x [expr {$dev($name,cx) + ($edge eq "left" ? -1 : 1) * $dev($name,edge)}]
+            if {![clear $x $track]} { set ok 0 }
+        }
+        if {$ok} { break }
     }
-    if {![clear $x $track]} { error "no clear side for the tap strap of $name" }
-    strap $name $trial $track
+    if {!$ok} { error "no clear side for the tap straps of $left and $right" }
+    strap $left $trial $track
+    strap $right $mirrored $track
+    if {[info exists ::trace]} { puts "tap $left $trial $right $mirrored" }
 }
 
 # tracks
