@@ -235,7 +235,8 @@ foreach {channel tracks} $channels {
     set cursor [expr {$cursor + 2 * $tallest + 0.6}]
 }
 
-# mirrored rows, every tap ring strapped, dummies on the side towards the axis
+# mirrored rows; every tap ring is strapped beside a supply or tail terminal where it can be,
+# so that the strap runs along no latch net, and a dummy on the side towards the axis
 set halfwidth 0.0
 set number 0
 foreach {rowname kind pairs} $rows {
@@ -259,7 +260,8 @@ foreach {rowname kind pairs} $rows {
             tie $right
             continue
         }
-        tap $left $right left $below.$supply
+        set quiet [expr {[lsearch {VSS VDD18} $outer] < 0 && [lsearch {VSS VDD18 tail} $inner] >= 0}]
+        tap $left $right [expr {$quiet ? "right" : "left"}] $below.$supply
         down $left right $below.$inner
         down $left left $below.$outer
         up $left $above.$gate
