@@ -275,7 +275,7 @@ foreach {rowname kind pairs} $rows {
     }
     set halfwidth [expr {max($halfwidth, $x)}]
     if {$kind eq "pfet"} {
-        set half [expr {max(2.2, $tallest + 0.3)}]
+        set half [expr {$tallest + 0.3}]
         rect nwell [expr {-$x - 0.3}] [expr {$cy - $half}] [expr {$x + 0.3}] [expr {$cy + $half}]
     }
 }
