@@ -1,7 +1,7 @@
 .subckt comparator CLK INP INN OUT VDD18 VSS
 
 * clock buffer, the latch clock ckl is the inverse of CLK
-xmbn ckl CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one stage, little crowbar on the 1 ns pin edge
+xmbn ckl CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one stage, little crowbar on the 1 ns pin edge, drawn as two halves about the axis
 xmbp ckl CLK VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ skewed high so ckl rises early in the falling edge
 
 * tail, minimum length so evaluation starts on the clock edge
@@ -49,13 +49,14 @@ xmy2n y x VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218
 xmon OUT x VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one hd gate input and its wire
 xmop OUT x VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ one hd gate input and its wire
 
-* inn source impedance
+* inn resistance, four divider units
 xri1 INN ri1 VSS sky130_fd_pr__res_high_po w=0.35 l=66
 xri2 ri1 ri2 VSS sky130_fd_pr__res_high_po w=0.35 l=66
 xri3 ri2 ri3 VSS sky130_fd_pr__res_high_po w=0.35 l=66
 xri4 ri3 reference VSS sky130_fd_pr__res_high_po w=0.35 l=66
 
-* kickback capacitor
+* inn capacitance, the divider's on inp
+* the same units as on INP, so each evaluation's kickback moves both inputs alike
 xcb1 reference VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcb2 reference VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcb3 reference VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10

@@ -189,6 +189,24 @@ proc strap {name side track} {
     strip $x $dev($name,cy) $dev($name,w) $track
 }
 
+# ring strip joined to the supply terminal's stub just under the diffusion
+proc jog {name side} {
+    global dev
+    set ring [expr {$dev($name,cx) + ($side eq "left" ? -1 : 1) * $dev($name,edge)}]
+    set stub $dev($name,$side)
+    set y1 [expr {$dev($name,bottom) - 0.4}]
+    rect metal1 [expr {$ring - 0.115}] $y1 [expr {$stub + ($side eq "left" ? 0.115 : -0.115)}] [expr {$y1 + 0.23}]
+}
+
+# bar from one ring to the next one out, across the gap at the row's centre
+proc link {inside outside cy} {
+    global dev
+    set sign [expr {$dev($outside,cx) < 0 ? -1 : 1}]
+    set from [expr {$dev($inside,cx) + $sign * $dev($inside,edge)}]
+    set to [expr {$dev($outside,cx) - $sign * $dev($outside,edge)}]
+    rect metal1 $from [expr {$cy - 0.115}] $to [expr {$cy + 0.115}]
+}
+
 # ring strip on the side clear of the via2 pads near its track, checked once the risers are drawn
 proc clear {x track} {
     global y pads
@@ -235,8 +253,10 @@ foreach {channel tracks} $channels {
     set cursor [expr {$cursor + 2 * $tallest + 0.6}]
 }
 
-# mirrored rows; every tap ring is strapped beside a supply or tail terminal where it can be,
-# so that the strap runs along no latch net, and a dummy on the side towards the axis
+# mirrored rows; the tap rings of each half row are chained by bars across the gaps,
+# and a ring is joined to its device's supply terminal where it has one, so that no
+# strap runs along a latch net; a row with no supply terminal is strapped down from
+# its outermost rings
 set halfwidth 0.0
 set number 0
 foreach {rowname kind pairs} $rows {
@@ -247,6 +267,8 @@ foreach {rowname kind pairs} $rows {
     set supply [expr {$kind eq "nfet" ? "VSS" : "VDD18"}]
     set x [expr {$gap / 2.0}]
     set tallest 0.0
+    set previous {}
+    set anchored 0
     foreach {left right w l inner outer gate} $pairs {
         set cx [expr {$x + $l / 2.0 + 0.715}]
         if {$right eq "-"} { set right d$left }
@@ -254,14 +276,21 @@ foreach {rowname kind pairs} $rows {
         device $right $kind $w $l $cx $cy
         set x [expr {$cx + $l / 2.0 + 0.715 + $gap}]
         set tallest [expr {max($tallest, [height $kind $w])}]
+        if {[llength $previous]} {
+            link [lindex $previous 0] $left $cy
+            link [lindex $previous 1] $right $cy
+        }
+        set previous [list $left $right]
         if {$inner eq "-"} {
-            tap $left $right right $below.$supply
             tie $left
             tie $right
             continue
         }
-        set quiet [expr {[lsearch {VSS VDD18} $outer] < 0 && [lsearch {VSS VDD18 tail} $inner] >= 0}]
-        tap $left $right [expr {$quiet ? "right" : "left"}] $below.$supply
+        if {$outer eq $supply} {
+            jog $left left
+            jog $right right
+            set anchored 1
+        }
         down $left right $below.$inner
         down $left left $below.$outer
         up $left $above.$gate
@@ -272,6 +301,9 @@ foreach {rowname kind pairs} $rows {
         down $right left $below.$inner
         down $right right $below.$outer
         up $right $above.$gate
+    }
+    if {!$anchored} {
+        tap {*}$previous left $below.$supply
     }
     set halfwidth [expr {max($halfwidth, $x)}]
     if {$kind eq "pfet"} {
