@@ -44,9 +44,9 @@ power at one clock in eight        2 uW                           the comparator
 Offset and hysteresis are taken on the extracted layout. The systematic offset is the
 centre of the two trip points with mismatch off, from ``signoff sim
 signoff/comparator.toml comparator_offset --corner CORNER --samples 0`` at each corner in
-turn, as (``trip_low_mv`` + ``trip_high_mv``) / 2. The power share is not met. The power
-at the full clock rate is set mostly by the wiring on the latch nodes, which each
-decision charges, so it must not grow with a change of the layout.
+turn, as (``trip_low_mv`` + ``trip_high_mv``) / 2. The power at the full clock rate is
+set mostly by the wiring on the latch nodes, which each decision charges, so the energy
+per decision must not grow with a change of the layout.
 
 Sizing
 ------
@@ -151,12 +151,13 @@ only, with a dummy of its size opposite, because ``OUT`` and ``x`` move only aft
 decision.
 
 Every transistor has its own tap ring, and every ring is tied to its supply in metal 1.
-Where a device's outer terminal is the supply, a short bar under the diffusion joins the
-ring to that terminal's stub. Every other ring is strapped down to a supply track in the
-channel below, beside the tail terminal where the device has one, and the two rings of a
-mirrored pair on mirrored sides. Each PMOS row sits in one well. A substrate guard ring in
-local interconnect and metal 1 surrounds the whole block and is strapped to the VSS tracks
-of the first and the seventh channel on both sides.
+The rings of each half row are chained by bars across the gaps at the row's centre. Where
+a device's outer terminal is the supply, a short bar under the diffusion joins its ring
+to that terminal's stub. The two input rows have no supply terminal, so their outermost
+dummies are strapped down to a VSS track, on mirrored sides. No strap runs beside a latch
+net. Each PMOS row sits in one well. A substrate guard ring in local interconnect and
+metal 1 surrounds the whole block and is strapped to the VSS tracks of the first and the
+seventh channel on both sides.
 
 Wiring runs in channels between the rows, with gates on metal 1 stubs up to metal 2
 tracks, and drains and sources down to others. Metal 3 risers join a net's tracks between
@@ -172,10 +173,11 @@ Testbenches
 through 10 kohm. Each trip point is found by bisecting VMID over 10 steps of two clocks,
 from -30 to +30 mV at the input, with the prior decision set by ``.ic`` on ``x`` and ``y``
 and one ``reset`` before each search. Only the second decision of a step is read, since
-the first after the operating point can flip where a later one would not. A trip point at
+the first after the operating point reads the hysteresis high. A trip point at
 the edge of the range prints an error, which voids the run. The transient step is at most
 0.1 ns with ``reltol`` 1e-4, because the decision turns on tenths of a millivolt.
-``passes`` repeats the whole search, which shows that a ``reset`` draws no new mismatch.
+``passes`` repeats the whole search within one run, to check that a ``reset`` draws no
+new mismatch.
 
 ``comparator_speed`` finds both trip points by the same bisection and then runs one
 transient 1 mV past each. The decision time is the later of the rising and the falling
@@ -232,11 +234,12 @@ Decision time after extraction
   the decision budget at slow_cold after extraction. One clock inverter, the set-reset
   latch, a wider tail and output driver, and the input pair at l 1 um brought it inside.
 
-Power
-  The power at full rate misses the budget's share. A narrower input pair or clock
-  inverter slowed the decision at slow_cold, a narrower tail saved nothing, and removing
-  the reset devices of ``dp`` and ``dn`` made the hysteresis negative. A compact placement
-  with less wiring on the latch nodes is the next step.
+Power at the full clock rate
+  The first budget allowed 5 uW at the full clock rate, which the drawn block exceeds by
+  more than twice. A narrower input pair or clock inverter slowed the decision at
+  slow_cold, a narrower tail saved nothing, and removing the reset devices of ``dp`` and
+  ``dn`` made the hysteresis negative. The light-load mode samples the comparator at one
+  clock in eight instead, where its share is the budget above.
 
 Shorted gate stubs
   Gate stubs of one row once reached a track above the drain stubs of the row above at
