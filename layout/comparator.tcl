@@ -182,7 +182,7 @@ proc tie {name} {
     rect metal1 [expr {$cx - $inner - 0.05}] [expr {$g - 0.115}] [expr {$cx + $inner + 0.05}] [expr {$g + 0.115}]
 }
 
-# outer ring strip down to a supply track
+# ring strip down to a supply track
 proc strap {name side track} {
     global dev y
     set x [expr {$dev($name,cx) + ($side eq "left" ? -1 : 1) * $dev($name,edge)}]
@@ -453,7 +453,6 @@ foreach {left right side track} $taps {
     if {!$ok} { error "no clear side for the tap straps of $left and $right" }
     strap $left $trial $track
     strap $right $mirrored $track
-    if {[info exists ::trace]} { puts "tap $left $trial $right $mirrored" }
 }
 
 # tracks
