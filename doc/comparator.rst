@@ -162,8 +162,9 @@ seventh channel on both sides.
 Wiring runs in channels between the rows, with gates on metal 1 stubs up to metal 2
 tracks, and drains and sources down to others. Metal 3 risers join a net's tracks between
 channels. ``dp``, INP, ``op`` and ``y`` each cross the axis once on a metal 2 track of their
-own. Each pair of crossing tracks lies between two supply tracks that land no stubs, so
-both crossings see the same neighbours. The latch clock rises on the axis. The capacitor
+own. The crossing tracks of ``dp``, ``op`` and ``y`` lie between two supply tracks that
+land no stubs, so both crossings of a pair see the same neighbours. INP's crossing needs
+no such care, since both inputs carry several picofarads. The latch clock rises on the axis. The capacitor
 array and the four resistors sit below the core.
 
 Testbenches
@@ -212,8 +213,8 @@ Offset from unequal wiring
 Crossing tracks with one-sided neighbours
   The first crossing tracks of ``dp`` and ``dn`` lay between a VSS track and each other,
   so only one of them ran beside VSS. Later the tap straps landed on the supply track
-  beside one crossing track only. Both tracks of a crossing now lie between supply tracks
-  that land no stubs.
+  beside one crossing track only. Both tracks of each latch net's crossing now lie between
+  supply tracks that land no stubs.
 
 Clock inverter off the axis
   The clock inverter once sat on one side of the axis with its ``ckl`` tracks on that
