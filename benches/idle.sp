@@ -23,6 +23,8 @@ vload load_ma 0 0
 .param vout_start = {sw_tox_lv_corner > 4.2e-9 ? 1.2006 : (sw_tox_lv_corner < 4.1e-9 ? 1.2060 : 1.2022)}
 .ic v(vmid)=1.465 v(vout)={vout_start} v(xstage.ct)=1.465 v(xstage.cb)=0
 .ic v(xldo.ea)={ea_start} v(xldo.z)={z_start}
+* vmid starts inside the comparator's hysteresis, so its latch starts on a denial
+.ic v(xcomparator.x)={vdd18} v(xcomparator.y)=0
 
 .control
 save vin vdd18 vddd vmid vout gclk cclk i(vin) i(vdd18) i(vddd)
