@@ -31,15 +31,13 @@ Budgets
 Budget                             Value                          Basis
 =================================  =============================  ==========================================
 offset, one sigma                  at most 3 mV                   the offset row allows 12 mV over 20 seeds
-systematic offset, no mismatch     at most 0.5 mV                 small against the sigma, so the row's
-                                                                  margin is left to mismatch
-hysteresis                         5 to 10 mV                     above the kickback and noise, below the
-                                                                  droop of one clock at 10 uA
-decision at 1 mV of overdrive      at most 2 ns                   the decision must reach the clock gate
-                                                                  within half a clock
 power at one clock in eight        2 uW                           the comparator's share of the no-load
                                                                   power at light load
 =================================  =============================  ==========================================
+
+The systematic offset, the hysteresis and the decision time have rows of their own
+(``systematic_offset``, ``comparator_hysteresis`` and ``comparator_decision``), whose
+limits and bases stand in the datasheet's design budgets.
 
 Offset and hysteresis are taken on the extracted layout. The systematic offset is the
 centre of the two trip points with mismatch off, from ``signoff sim
