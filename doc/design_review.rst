@@ -214,18 +214,18 @@ The circuit that completed the specification was run whole from a clean clone an
    * - W5
      - The extracted comparator has a systematic offset of about -2 mV, because its clock inverter sits off the axis and couples unequally to op and on.
      - moderate
-     - Not repaired yet. It goes with the next drawing of the comparator.
-     - not covered yet; listed in ``signoff/pending``
+     - The clock inverter is drawn as mirrored halves about the axis, so every ``ckl`` track is symmetric and couples equally to ``op`` and ``on``.
+     - row ``systematic_offset`` (at most 0.5 mV with mismatch off, every corner, extracted layout) in ``signoff/comparator.toml``
    * - W6
      - In the comparator's extraction every label is a port, the PMOS latch row has no dummies, the hysteresis pair sits outside its row's dummies, inner tap rings are not strapped, and there is no guard ring.
      - moderate
-     - Not repaired yet. It goes with the next drawing of the comparator.
-     - not covered yet; listed in ``signoff/pending``
+     - Only the six pins are ports, and ``x`` and ``y`` are plain labels that the testbenches reach as inner nets. Every matched row ends in dummies at both ends, the hysteresis pair sits inside its row's, every tap ring is tied to its supply in metal 1, and a substrate guard ring surrounds the block. The divider and the LDO are drawn the same way.
+     - LVS (six ports) and DRC in ``signoff/comparator.toml``, ``signoff/divider.toml`` and ``signoff/ldo.toml``
    * - W7
      - The documents contradicted the netlists and runs they cited, read as notebooks of attempts, gave results in three places and cited budgets to a document outside the project.
      - serious
-     - Partly repaired. The divider's, controller's and LDO's documents describe the design and copy no result, and budgets are the design's own, given once with their basis in the datasheet. The other block documents are still to be rewritten.
-     - not covered yet for the power stage, clock generator and comparator documents; listed in ``signoff/pending``
+     - Every block document describes the design and copies no result. Design failures are short notes of cause and fix. The budgets that are rows stand once, with their basis, in the datasheet, which gives every figure with its corners, and the README's results table is generated from the datasheet's run.
+     - ``make datasheet`` (``datasheet/render.py``, ``tests/test_datasheet.py``)
    * - W8
      - The datasheet placed the controller's slack at the typical corner (it was ff_n40C_1v95), credited routing violations to OpenSTA, and gave the margin of the 10 ns bound on EN as the setup slack.
      - moderate
@@ -239,8 +239,8 @@ The circuit that completed the specification was run whole from a clean clone an
    * - W10
      - No row covers the LDO's output under mismatch. VOUT at 1 mA over 20 seeds at typical had a sigma of 2.4 mV on the schematic.
      - moderate
-     - Not repaired yet. It goes with the drawn LDO and its own row.
-     - not covered yet; listed in ``signoff/pending``
+     - The LDO is drawn with its input pair and mirror in common-centroid patterns with dummies, and its output at 1 mA has a row over 20 seeds at every corner on the extracted LDO.
+     - row ``ldo_output_mismatch`` (within 8 mV of 1.2 V) in ``signoff/ldo.toml``
    * - W11
      - At light load the supply was below a lone LDO, 28.6% at 10 uA and 44.4% at 30 uA (typical, 3.3 V), because the analog blocks and the controller ran at the clock rate whatever the load.
      - serious
@@ -249,8 +249,8 @@ The circuit that completed the specification was run whole from a clean clone an
    * - W12
      - The comparator's hysteresis follows its wiring capacitance, 21.6 to 22.3 mV on the schematic against 7.7 to 8.4 mV extracted.
      - moderate
-     - Not repaired yet. It goes with the next drawing of the comparator.
-     - not covered yet; listed in ``signoff/pending``
+     - Not reached. Three attempts set the hysteresis with a switched input device a side. A current ratio acts through the input pair's current over its transconductance, which doubles from slow_cold to fast_hot, so none fitted 5 to 10 mV at every corner (Comparator, section Design failures). The capacitance-set pair stays, and its row is judged on the extracted layout.
+     - row ``comparator_hysteresis`` (extracted layout); listed in ``signoff/pending``
 
 Review of the light-load mode and the later modes
 -------------------------------------------------
