@@ -39,28 +39,18 @@ Budgets
 ========================================= ======================== ==============================================
 Item                                      Budget                   Basis
 ========================================= ======================== ==============================================
-dropout at 1 mA                           110 mV, 150 mV at slow   headroom over VMID's trough (Kolra
-                                                                   architecture, Blocks and Budgets)
-rejection at 10 kHz and 1 mA              at least 42 dB           loop gain and the gate tracking VMID (Kolra
-                                                                   architecture, Budgets)
-phase margin, 10 uA to 1 mA               at least 50 degrees      output pole dominant, the other poles above
-                                                                   the crossover (Kolra architecture, Budgets)
-output through the load steps             within 35 mV             amplifier slew and the output pull-down
-                                                                   (Kolra architecture, Budgets)
-ripple at 1 mA                            at most 12 mV            VMID swing at 3.6 V less 30 dB (Kolra
-                                                                   architecture, Budgets)
-settling after enable at 1 mA             within 1% by 10 us       no slow inner node (Kolra architecture,
-                                                                   Budgets)
-no-load power at typical                  at most 5 uW             LDO's share of the 10 uW light-load budget
-                                                                   (Kolra architecture, Light-load mode)
-VDD18 bias at typical, no load            at most 2 uW             LDO bias share of the no-load budget (Kolra
-                                                                   architecture, Budgets)
-VOUT at 1 mA under mismatch, 20 seeds     within 8 mV of 1.2 V     about 3.3 sigma of the first circuit's spread
-                                                                   (Kolra architecture, Drawn blocks beyond the
-                                                                   comparator)
-output capacitor                          about 0.5 mm2 of MIM     Cout's share of the MIM area (Kolra
-                                                                   architecture, Budgets)
+rejection at 10 kHz and 1 mA              at least 42 dB           about 35 dB of loop gain and the gate
+                                                                   tracking VMID, 2 dB over the limit
+no-load power at typical                  at most 5 uW             the LDO's share of the 10 uW light-load
+                                                                   budget, beside the comparator's 2 uW, the
+                                                                   clock path's 1.5 uW, the divider's 1 uW and
+                                                                   the stage's 0.5 uW
+output capacitor                          about 0.5 mm2 of MIM     1 nF at about 2 fF/um2
 ========================================= ======================== ==============================================
+
+Dropout, phase margin over the load range, the load steps, settling after enable, the
+VDD18 bias and the output under mismatch have rows of their own, whose limits and bases
+stand in the datasheet's design budgets.
 
 The no-load power counts the block's power from VDD18 and its current from VMID referred
 to VIN. Each microampere from VMID costs VIN/2 times that at the input, because the 2:1
