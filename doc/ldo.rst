@@ -2,8 +2,8 @@ LDO
 ===
 
 The LDO takes the intermediate rail (VMID, about 1.35 to 1.7 V) down to 1.2 V for loads
-of 10 uA to 1 mA. Its pass gate is driven with a current, as described in the Kolra
-architecture (Blocks). An NMOS transconductor (``xgm``) pulls its current through a
+of 10 uA to 1 mA. Its pass gate is driven with a current, so the amplifier's output sees
+one small gate and the gate's pole lies above the loop's crossover. An NMOS transconductor (``xgm``) pulls its current through a
 diode-connected copy of the pass device (``xdiode``, 10 um against the pass device's 660 um,
 1 to 66), so the gate sits one gate-source voltage below VMID and follows it. The error
 amplifier is a five-transistor stage with a thick-oxide NMOS input pair and an LVT PMOS
