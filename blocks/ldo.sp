@@ -26,8 +26,8 @@ xaop ao enb ea VDD18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 
 * gain step above the lag zero
 * the lag diode can only source, so z recovers from above through its sinks alone
-xcz1 ea z sky130_fd_pr__cap_mim_m3_1 w=27 l=15.5 $ 1.7 pF in two units, zero follows the load current
-xcz2 ea z sky130_fd_pr__cap_mim_m3_1 w=27 l=15.5 $ second unit
+xcz1 ea z sky130_fd_pr__cap_mim_m3_1 w=27 l=17.3 $ 1.9 pF in two units, zero follows the load current
+xcz2 ea z sky130_fd_pr__cap_mim_m3_1 w=27 l=17.3 $ second unit
 xz z z VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/gm sets the gain of about 3 above the zero
 xz0 z nref VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3.7 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 40 nA lag sink, kept while EN is low
 xz1 zk nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=6 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 0.16 of the copy current, margin at 10 uA and 300 uA
@@ -110,7 +110,7 @@ xbleed24 bleed23 bleed24 VSS sky130_fd_pr__res_high_po w=0.35 l=125
 xbleed25 bleed24 bleed25 VSS sky130_fd_pr__res_high_po w=0.35 l=125
 xbleed26 bleed25 nout VSS sky130_fd_pr__res_high_po w=0.35 l=125
 xoutd nout nout VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same unit as xref
-xtail2 tail nout VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 nf=5 ad=1.74 as=1.74 pd=8.32 ps=8.32 $ 1.2 uA of tail, which with xcz sets the overshoot after a falling load
+xtail2 tail nout VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=2 nf=6 ad=1.74 as=2.32 pd=8.32 ps=11.09 $ 1.4 uA of tail, which with xcz sets the overshoot after a falling load
 
 * leakage bleed
 * a 1/33 copy of the pass device held off copies its leakage and twice that is drawn from vout, so

@@ -11,7 +11,7 @@ mirror, supplied from VDD18. VOUT drives ``xin2``, whose rise lowers the transco
 gate.
 
 The output pole (1 nF ``xcout``) is dominant. The amplifier's output (``ea``) carries a
-lag network: ``xcz`` (1.7 pF) couples ``ea`` to the diode ``xz``, so the amplifier has its
+lag network: ``xcz`` (1.9 pF) couples ``ea`` to the diode ``xz``, so the amplifier has its
 full gain at low frequency and a gain of about 3 above the lag zero. The amplifier's fixed
 tail (about 1.7 uA) and the lag node's sink (40 nA) are fixed, and a copy of the load
 current (``xcopy``, 1/132 of the pass current) adds to both: ``xtail1`` takes 0.64 of it
@@ -74,7 +74,7 @@ its linear region and VOUT follows VMID less the dropout.
 
 The rest of the fixed tail comes from the output. A 3.25 Mohm res_high_po (``xbleed``)
 bleeds about 0.2 uA from VOUT into the diode ``xoutd``, and ``xtail2`` mirrors it into
-the tail at 5 to 1. Because VOUT is regulated, this part of the tail does not follow
+the tail at 6 to 1. Because VOUT is regulated, this part of the tail does not follow
 VDD18, and the bleed that an unloaded output needs anyway costs no current of its own.
 While VOUT is low (disabled, or early in start-up) only the reference's part of the tail
 remains.
@@ -297,7 +297,7 @@ Idle window shorter than the burst period
 Margin lost to the drawn wiring
   Extracted wiring on ``ea``, ``z``, ``ao``, ``d1`` and ``pg`` cut the phase margin at
   every load, most at slow_cold. Those nets are short and spaced apart, ``xcz`` grew from
-  1.46 to 1.7 pF and ``xz1`` from w 1 to 1.2 um.
+  1.46 to 1.9 pF, ``xz1`` from w 1 to 1.2 um and ``xtail2`` by one finger.
 
 Tap rings of unequal height
   Abutted generator devices of different widths overlapped their rings in part, which
@@ -364,3 +364,12 @@ Lag capacitor of 1.9 pF with a larger copy share in the lag node
 Lag capacitor of 1.7 pF with the same copy share
   The overshoot is inside its limit and the margin holds at 10 uA, 30 uA and 1 mA. At
   slow_cold the margin at 100 and 300 uA stays just under the 50 degree budget.
+
+Lag sink share from w 0.85 to 1.5 um
+  The margin at 100 and 300 uA at slow_cold peaked near w 1.2 um for ``xz1``, still under
+  50 degrees, so the share stays at 1.2 um.
+
+Lag capacitor of 1.9 pF and a sixth tail finger (kept)
+  ``xtail2`` one finger wider slews the amplifier enough after a falling load to hold the
+  overshoot inside its limit with the 1.9 pF lag capacitor, which meets the margin at every
+  load and corner. It costs about 0.3 uW more from VDD18.

@@ -54,7 +54,7 @@ set rows {
         0.6 xadapt nfet_01v8 2.5 2 1 {nb VSS} {nb}
         0.6 xtail1 nfet_01v8 1.6 2 1 {VSS tail} {nb}
         0.6 xoutd nfet_01v8 2 2 1 {nout VSS} {nout}
-        0.6 xtail2 nfet_01v8 2 2 5 {VSS tail VSS tail VSS tail} {nout nout nout nout nout}
+        0.6 xtail2 nfet_01v8 2 2 6 {VSS tail VSS tail VSS tail VSS} {nout nout nout nout nout nout}
         0.6 xdm2 nfet_01v8 2 2 1 {VSS VSS} {VSS}
         0.6 xleakd nfet_01v8 1 2 1 {leak VSS} {leak}
         0.6 xleakout nfet_01v8 11 2 6 {VOUT VSS VOUT VSS VOUT VSS VOUT} {leak leak leak leak leak leak}
@@ -82,7 +82,7 @@ set rows {
         1.5 xload pfet_01v8_lvt 2 4 10 {VDD18 VDD18 d1 VDD18 ao VDD18 ao VDD18 d1 VDD18 VDD18} {VDD18 d1 d1 d1 d1 d1 d1 d1 d1 VDD18}
     }
     r5 mim VSS {
-        0.6 xcz 27 15.5 1 2 ea z
+        0.6 xcz 27 17.3 1 2 ea z
     }
     r6 mos VMID {
         0.6 xpass1 pfet_01v8_lvt 2.5 0.75 56 pass {}
