@@ -26,8 +26,8 @@ xaop ao enb ea VDD18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 
 * gain step above the lag zero
 * the lag diode can only source, so z recovers from above through its sinks alone
-xcz1 ea z sky130_fd_pr__cap_mim_m3_1 w=27 l=17.3 $ 1.9 pF in two units, zero follows the load current
-xcz2 ea z sky130_fd_pr__cap_mim_m3_1 w=27 l=17.3 $ second unit
+xcz1 ea z sky130_fd_pr__cap_mim_m3_1 w=27 l=16.4 $ 1.8 pF in two units, zero follows the load current
+xcz2 ea z sky130_fd_pr__cap_mim_m3_1 w=27 l=16.4 $ second unit
 xz z z VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/gm sets the gain of about 3 above the zero
 xz0 z nref VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3.7 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 40 nA lag sink, kept while EN is low
 xz1 zk nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=6 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 0.16 of the copy current, margin at 10 uA and 300 uA
@@ -123,10 +123,10 @@ xleakout VOUT leak VSS VSS sky130_fd_pr__nfet_01v8 w=66 l=2 nf=6 ad=12.76 as=9.5
 * a resistor from vmid to the pass gate closes the gate quickly at light load and lifts the gate
 * pole there, where the diode alone carries too little current
 * four units of 81.75 um as drawn
-xpu1 VMID pullup1 VSS sky130_fd_pr__res_high_po w=0.35 l=81.75 $ 300 kohm, about 0.6 uA at no load, margin at 10 uA
-xpu2 pullup1 pullup2 VSS sky130_fd_pr__res_high_po w=0.35 l=81.75
-xpu3 pullup2 pullup3 VSS sky130_fd_pr__res_high_po w=0.35 l=81.75
-xpu4 pullup3 pg VSS sky130_fd_pr__res_high_po w=0.35 l=81.75
+xpu1 VMID pullup1 VSS sky130_fd_pr__res_high_po w=0.35 l=54.5 $ 200 kohm, about 0.9 uA at no load, closes the gate after a falling load
+xpu2 pullup1 pullup2 VSS sky130_fd_pr__res_high_po w=0.35 l=54.5
+xpu3 pullup2 pullup3 VSS sky130_fd_pr__res_high_po w=0.35 l=54.5
+xpu4 pullup3 pg VSS sky130_fd_pr__res_high_po w=0.35 l=54.5
 
 * disabled state
 * with en low the transconductor's source is opened, the pass gate is tied to vmid and the output

@@ -44,7 +44,7 @@ set rows {
         0 xrbias 125 40 VDD18 nref
         3 xbleed 125 26 VOUT nout
         3 xrf 135 4 VREF vrf
-        3 xpu 81.75 4 VMID pg
+        3 xpu 54.5 4 VMID pg
         3 xrs 1 2 VOUT fb
     }
     r1 mos VSS {
@@ -82,7 +82,7 @@ set rows {
         1.5 xload pfet_01v8_lvt 2 4 10 {VDD18 VDD18 d1 VDD18 ao VDD18 ao VDD18 d1 VDD18 VDD18} {VDD18 d1 d1 d1 d1 d1 d1 d1 d1 VDD18}
     }
     r5 mim VSS {
-        0.6 xcz 27 17.3 1 2 ea z
+        0.6 xcz 27 16.4 1 2 ea z
     }
     r6 mos VMID {
         0.6 xpass1 pfet_01v8_lvt 2.5 0.75 56 pass {}
