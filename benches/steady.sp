@@ -11,7 +11,7 @@ vload load_ma 0 pwl(0 0.01 2.4u 0.01 2.9u 1)
 * regulation at 10 ua
 * the ldo's amplifier output and lag node float while ldo_en is low, so they start from their
 * operating points at each corner, with the process told by the kit's oxide thickness
-.param ea_start = {sw_tox_lv_corner > 4.2e-9 ? 0.891 : (sw_tox_lv_corner < 4.1e-9 ? 0.587 : 0.740)}
+.param ea_start = {sw_tox_lv_corner > 4.2e-9 ? 0.933 : (sw_tox_lv_corner < 4.1e-9 ? 0.625 : 0.783)}
 .param z_start = {vdd18 - (sw_tox_lv_corner > 4.2e-9 ? 1.093 : (sw_tox_lv_corner < 4.1e-9 ? 0.871 : 0.969)) - 0.035 * (vdd18 - 1.8)}
 .ic v(xdut.vmid)=1.47 v(vout)=1.2 v(xdut.xstage.ct)=1.47 v(xdut.xstage.cb)=0
 .ic v(xdut.xldo.ea)={ea_start} v(xdut.xldo.z)={z_start}
