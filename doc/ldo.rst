@@ -11,7 +11,7 @@ mirror, supplied from VDD18. VOUT drives ``xin2``, whose rise lowers the transco
 gate.
 
 The output pole (1 nF ``xcout``) is dominant. The amplifier's output (``ea``) carries a
-lag network: ``xcz`` (1.9 pF) couples ``ea`` to the diode ``xz``, so the amplifier has its
+lag network: ``xcz`` (1.8 pF) couples ``ea`` to the diode ``xz``, so the amplifier has its
 full gain at low frequency and a gain of about 3 above the lag zero. The amplifier's fixed
 tail (about 1.7 uA) and the lag node's sink (40 nA) are fixed, and a copy of the load
 current (``xcopy``, 1/132 of the pass current) adds to both: ``xtail1`` takes 0.64 of it
@@ -82,7 +82,7 @@ remains.
 Light load
 ~~~~~~~~~~
 
-A 300 kohm res_high_po from VMID to the pass gate (``xpu``) lets the gate close quickly
+A 200 kohm res_high_po from VMID to the pass gate (``xpu``) lets the gate close quickly
 when the load falls, and its conductance lifts the gate pole at 10 uA, where the diode
 alone carries about 0.15 uA. The pass device is 660 um wide, which keeps the dropout at
 1 mA inside its budget while its gate capacitance is small enough that this weak pull-up
@@ -297,7 +297,8 @@ Idle window shorter than the burst period
 Margin lost to the drawn wiring
   Extracted wiring on ``ea``, ``z``, ``ao``, ``d1`` and ``pg`` cut the phase margin at
   every load, most at slow_cold. Those nets are short and spaced apart, ``xcz`` grew from
-  1.46 to 1.9 pF, ``xz1`` from w 1 to 1.2 um and ``xtail2`` by one finger.
+  1.46 to 1.8 pF, ``xz1`` from w 1 to 1.2 um, ``xtail2`` by one finger and the gate
+  pull-up from 300 to 200 kohm.
 
 Tap rings of unequal height
   Abutted generator devices of different widths overlapped their rings in part, which
@@ -325,7 +326,7 @@ Bleed that follows the leakage (kept)
 
 Weaker gate pull-up with a narrower pass device (kept)
   A weaker pull-up on the 990 um pass device lost margin at 10 uA. The pass device was
-  narrowed to 660 um and the pull-up is 300 kohm; a 495 um device cost rejection and
+  narrowed to 660 um with a 300 kohm pull-up; a 495 um device cost rejection and
   overshoot.
 
 Lag network and tail scaled together (kept at 0.8)
@@ -369,7 +370,12 @@ Lag sink share from w 0.85 to 1.5 um
   The margin at 100 and 300 uA at slow_cold peaked near w 1.2 um for ``xz1``, still under
   50 degrees, so the share stays at 1.2 um.
 
-Lag capacitor of 1.9 pF and a sixth tail finger (kept)
-  ``xtail2`` one finger wider slews the amplifier enough after a falling load to hold the
-  overshoot inside its limit with the 1.9 pF lag capacitor, which meets the margin at every
-  load and corner. It costs about 0.3 uW more from VDD18.
+Lag capacitor of 1.9 pF and a sixth tail finger
+  ``xtail2`` one finger wider held the overshoot of the LDO alone inside its limit with a
+  1.9 pF lag capacitor, which met the margin at every load and corner, but the whole
+  circuit's load steps at fast_hot went over their 35 mV budget.
+
+Lag capacitor of 1.8 pF, a sixth tail finger and a 200 kohm pull-up (kept)
+  The stronger pull-up closes the pass device sooner after a falling load, so the load
+  steps at fast_hot stay inside 35 mV, and it lifts the margin at 10 uA. It costs about
+  0.3 uA more from VMID with no load, and the sixth tail finger about 0.3 uW from VDD18.
