@@ -18,9 +18,9 @@ vload load_ma 0 0
 * vout start from their no-load operating points at each corner, with the process told by
 * the kit's oxide thickness. an unloaded output above its level comes down only through the
 * bleed of about 0.2 ua
-.param ea_start = {sw_tox_lv_corner > 4.2e-9 ? 0.867 : (sw_tox_lv_corner < 4.1e-9 ? 0.521 : 0.731)}
+.param ea_start = {sw_tox_lv_corner > 4.2e-9 ? 0.913 : (sw_tox_lv_corner < 4.1e-9 ? 0.582 : 0.731)}
 .param z_start = {vdd18 - (sw_tox_lv_corner > 4.2e-9 ? 1.060 : (sw_tox_lv_corner < 4.1e-9 ? 0.847 : 0.938)) - 0.05 * (vdd18 - 1.8)}
-.param vout_start = {sw_tox_lv_corner > 4.2e-9 ? 1.2006 : (sw_tox_lv_corner < 4.1e-9 ? 1.2060 : 1.2024)}
+.param vout_start = {sw_tox_lv_corner > 4.2e-9 ? 1.1999 : (sw_tox_lv_corner < 4.1e-9 ? 1.2063 : 1.2024)}
 .ic v(vmid)=1.465 v(vout)={vout_start} v(xstage.ct)=1.465 v(xstage.cb)=0
 .ic v(xldo.ea)={ea_start} v(xldo.z)={z_start}
 * vmid starts inside the comparator's hysteresis, so its latch starts on a denial
