@@ -18,7 +18,7 @@ flow:
 	python3 flow/run_flow.py $(BUILD)/flow
 
 # drawn blocks from the kit's device generators, each in a folder of its own under build/layout
-DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+DRAWN := $(filter-out extract,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
 
 layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
 
