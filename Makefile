@@ -18,11 +18,11 @@ flow:
 	python3 flow/run_flow.py $(BUILD)/flow
 
 # drawn blocks from the kit's device generators, each in a folder of its own under build/layout
-DRAWN := $(filter-out extract,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
+DRAWN := $(filter-out extract draw,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
 
 layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
 
-$(BUILD)/layout/%.gds: layout/%.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $<
 
 # the LDO's pass array is hundreds of fingers, so its simulation netlist merges them (signoff checks it against the schematic)
