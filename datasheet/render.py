@@ -217,6 +217,18 @@ def bases(path):
     return data["basis"]
 
 
+def with_conditions(rows, path):
+    """Rows with the conditions that their testbenches set and their configurations do not name."""
+    data = tomllib.loads(Path(path).read_text())
+    if "conditions" not in data:
+        raise ValueError(f"{path}: no [conditions] table")
+    unknown = set(data["conditions"]) - {row["name"] for row in rows}
+    if unknown:
+        raise ValueError(f"{path}: no row named {', '.join(sorted(unknown))}")
+    return [dict(row, condition=data["conditions"][row["name"]]) if row["name"] in data["conditions"] else row
+            for row in rows]
+
+
 def deck_log(spec, bench, folder):
     """The log of a deck bench's one run under a signoff run's spec folder."""
     log = Path(spec, bench, folder, "run.log")
@@ -380,6 +392,8 @@ def conditions(row):
     for name, value in row.get("at", {}).items():
         values = value if isinstance(value, list) else [value]
         parts.append(f"{name} " + ", ".join(str(item) for item in values))
+    if "condition" in row:
+        parts.append(row["condition"])
     if "samples" in row:
         parts.append(f"{row['samples']} seeds")
     corners = row.get("corners")
@@ -480,6 +494,7 @@ def main(argv):
     parser.add_argument("--readme", default="README.md")
     parser.add_argument("--runs", default="build/signoff")
     parser.add_argument("--bases", default="datasheet/budgets.toml")
+    parser.add_argument("--conditions", default="datasheet/conditions.toml")
     parser.add_argument("--label", required=True, help="the run, as the datasheet names it")
     arguments = parser.parse_args(argv)
     runs = Path(arguments.runs)
@@ -500,6 +515,7 @@ def main(argv):
             for cell in drawn_cells(config):
                 layouts[cell] = layout_text(runs / name / "report.json", cell)
 
+    rows = with_conditions(rows, arguments.conditions)
     figures = [row for row in rows if not row["figure"].endswith(".area_um2")]
     kolra = [row for row in figures if row["config"] == "kolra"]
     values_of = {

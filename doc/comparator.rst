@@ -78,6 +78,9 @@ The set-reset latch adds a hysteresis of its own. When a decision changes the st
 ``x`` and ``y`` move while ``op`` and ``on`` are still regenerating and push back on them.
 This part grows from the slow to the fast corner.
 
+The race follows the speed of the latch clock, so the window holds with a 1 ns edge on CLK and
+not with the faster edge of the sampling clock gate that drives CLK in Kolra.
+
 The device that is off adds only its overlap capacitance, and the one that is on is the
 same device in every cycle of a given state, so its own mismatch moves one trip point by a
 small fraction of the hysteresis. Because the mechanism is a ratio of capacitances on

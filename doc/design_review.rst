@@ -251,6 +251,11 @@ The circuit that completed the specification was run whole from a clean clone an
      - moderate
      - Not reached. Three attempts set the hysteresis with a switched input device a side. A current ratio acts through the input pair's current over its transconductance, which doubles from slow_cold to fast_hot, so none fitted 5 to 10 mV at every corner (Comparator, section Design failures). The capacitance-set pair stays, and its row is judged on the extracted layout.
      - row ``comparator_hysteresis`` (extracted layout); listed in ``signoff/pending``
+   * - W13
+     - The hysteresis row uses a 1 ns clock edge; through the faster sampling clock gate, as in Kolra, it misses its window.
+     - moderate
+     - None: no specification row sets the hysteresis. The datasheet names the row's clock.
+     - ``review_w12_hysteresis`` in ``signoff/pending``
 
 Review of the light-load mode and the later modes
 -------------------------------------------------

@@ -153,6 +153,19 @@ def test_conditions():
     assert render.conditions(RIPPLE) == ""
 
 
+def test_conditions_of_the_testbench():
+    ripple, efficiency = render.with_conditions([RIPPLE, EFFICIENCY], CASES / "conditions.toml")
+    assert render.conditions(dict(ripple, samples=20)) == "1 ns clock edge; 20 seeds"
+    assert render.conditions(efficiency) == ""
+
+
+def test_conditions_of_no_row_fail():
+    with pytest.raises(ValueError, match="no_such_row"):
+        render.with_conditions([RIPPLE, EFFICIENCY], CASES / "conditions_unknown_row.toml")
+    with pytest.raises(ValueError, match="no \\[conditions\\] table"):
+        render.with_conditions([RIPPLE], CASES / "conditions_without_table.toml")
+
+
 def test_layout_text():
     text = render.layout_text(CASES / "report.json", "ldo")
     assert "612,346 um2" in text and "2210 fF" in text

@@ -1,0 +1,2 @@
+[conditions]
+ripple = "1 ns clock edge"

@@ -1,0 +1,1 @@
+ripple = "1 ns clock edge"
