@@ -209,24 +209,26 @@ def rows_table(rows, basis=None):
     return list_table(headings + ["Basis"] * (basis is not None), lines)
 
 
+def table_of(path, name):
+    """One table of a TOML file, by row name."""
+    data = tomllib.loads(Path(path).read_text())
+    if name not in data:
+        raise ValueError(f"{path}: no [{name}] table")
+    return data[name]
+
+
 def bases(path):
     """Basis of each of the design's own rows, by row name."""
-    data = tomllib.loads(Path(path).read_text())
-    if "basis" not in data:
-        raise ValueError(f"{path}: no [basis] table")
-    return data["basis"]
+    return table_of(path, "basis")
 
 
 def with_conditions(rows, path):
     """Rows with the conditions that their testbenches set and their configurations do not name."""
-    data = tomllib.loads(Path(path).read_text())
-    if "conditions" not in data:
-        raise ValueError(f"{path}: no [conditions] table")
-    unknown = set(data["conditions"]) - {row["name"] for row in rows}
+    notes = table_of(path, "conditions")
+    unknown = set(notes) - {row["name"] for row in rows}
     if unknown:
         raise ValueError(f"{path}: no row named {', '.join(sorted(unknown))}")
-    return [dict(row, condition=data["conditions"][row["name"]]) if row["name"] in data["conditions"] else row
-            for row in rows]
+    return [dict(row, condition=notes[row["name"]]) if row["name"] in notes else row for row in rows]
 
 
 def deck_log(spec, bench, folder):
